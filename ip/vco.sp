@@ -1,0 +1,21 @@
+* copper-tank top level
+.include vco_core.sp
+.include vco_ind.sp
+.include vco_det.sp
+.include vco_ea.sp
+.include vco_bias.sp
+
+.subckt vco VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF
+X1 VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB vco_core
+X2 OUTP OUTN vco_ind
+X3 VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP vco_det
+X4 VDD VSS VPK VRP VEA IBE PD PDB vco_ea
+X5 VDD VSS IREF PD PDB IBD IBE VEA vco_bias
+
+* supply decoupling against the package inductance
+XC1 VDD VSS cap_cmim w=82u l=82u
+
+XW1 VPK VSS cparasitic c=5f
+XW2 VRP VSS cparasitic c=5f
+XW3 VEA VSS cparasitic c=10f
+.ends vco

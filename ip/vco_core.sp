@@ -1,0 +1,24 @@
+* drawn core: pair, tank capacitors and tail
+.include vco_pair.sp
+.include vco_varactor.sp
+.include vco_bank.sp
+.include vco_tail.sp
+
+.subckt vco_core VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB
+X1 VT OUTP OUTN VSS vco_pair
+X2 OUTP OUTN VTUNE VREF VSS vco_varactor
+X3 OUTP OUTN B0 B1 B2 VREF VDD VSS vco_bank
+X4 VDD VT VEA PD PDB vco_tail
+
+* fixed tank capacitance, differential to save area
+XC1 OUTP OUTN cap_cmim w=30u l=30u
+
+* VTUNE decoupling against the varactors' common-mode current at 2 f0
+XC2 VTUNE VSS cap_cmim w=20u l=20u
+
+* wire loads: tank rails about 150 um on Metal5 each, tail drain and gate about 50 um
+XW1 OUTP VSS cparasitic c=30f
+XW2 OUTN VSS cparasitic c=30f
+XW3 VT VSS cparasitic c=10f
+XW4 VEA VSS cparasitic c=5f
+.ends vco_core

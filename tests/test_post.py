@@ -1,0 +1,401 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ctank import plot, post
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def uneven_time(stop, seed=2, points_per_cycle=(15, 30), frequency=2.45e9):
+    period = 1 / frequency
+    rng = np.random.default_rng(seed)
+    low, high = points_per_cycle
+    steps = period / rng.uniform(low, high, size=int(stop * high / period) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop - 0.1 * period / high], stop)
+
+
+def outputs(time, frequency, vpp, phase=0.3):
+    frequency = np.broadcast_to(np.asarray(frequency, dtype=float), time.shape)
+    vpp = np.broadcast_to(np.asarray(vpp, dtype=float), time.shape)
+    steps = np.diff(time) * 0.5 * (frequency[1:] + frequency[:-1])
+    cycles = np.concatenate(([0.0], np.cumsum(steps)))
+    half = 0.25 * vpp * np.sin(2 * np.pi * cycles + phase)
+    return {"v(outp)": 0.6 + half, "v(outn)": 0.6 - half}
+
+
+def write_wrdata(path, time, columns):
+    names = ["time"] + list(columns)
+    data = np.column_stack([time] + [columns[name] for name in columns])
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, data, fmt="% .8e", delimiter=" ", newline=" \n")
+
+
+def run(argv, capsys):
+    code = post.main(argv)
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match[1]] = float(match[2])
+    return code, figures, captured.err
+
+
+def fails(argv, capsys, message):
+    code, figures, error = run(argv, capsys)
+    assert code != 0
+    assert figures == {}
+    assert re.search(message, error), error
+
+
+def second_order(time, step_time, initial, final, damping=0.5, peak_time=40 * NS):
+    natural = math.pi / (peak_time * math.sqrt(1 - damping ** 2))
+    elapsed = np.clip(time - step_time, 0, None)
+    response = 1 - np.exp(-damping * natural * elapsed) / math.sqrt(1 - damping ** 2) * np.sin(
+        natural * math.sqrt(1 - damping ** 2) * elapsed + math.acos(damping)
+    )
+    return initial + (final - initial) * response
+
+
+OVERSHOOT = 100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+
+
+# osc
+
+def osc_file(folder, stop=130 * NS):
+    time = uneven_time(stop)
+    early = time < 25 * NS
+    columns = outputs(time, np.where(early, 2.30e9, 2.45e9), np.where(early, 0.5, 0.8))
+    ripple = 0.4e-3 * np.sin(2 * np.pi * 4.9e9 * time)
+    columns["i(vsense)"] = np.where(early, 2.0e-3, 1.3e-3) + ripple
+    write_wrdata(folder / "osc.txt", time, columns)
+    return columns
+
+
+def test_osc_default_window(tmp_path, capsys):
+    osc_file(tmp_path)
+    code, figures, _ = run(["osc", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert list(figures) == ["vpp_v", "f_ghz", "idd_ma"]
+    assert figures["vpp_v"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["f_ghz"] == pytest.approx(2.45, rel=1e-5)
+    assert figures["idd_ma"] == pytest.approx(1.3, rel=2e-3)
+
+
+def test_osc_window_reaches_back(tmp_path, capsys):
+    osc_file(tmp_path, stop=50 * NS)
+    _, short, _ = run(["osc", "--dir", str(tmp_path), "--window-ns", "20"], capsys)
+    _, long, _ = run(["osc", "--dir", str(tmp_path), "--window-ns", "45"], capsys)
+    assert short["idd_ma"] == pytest.approx(1.3, rel=2e-3)
+    assert long["idd_ma"] == pytest.approx((20 * 2.0 + 25 * 1.3) / 45, rel=3e-3)
+    assert long["f_ghz"] < 2.44
+
+
+def test_osc_reads_signoff_dir(tmp_path, capsys, monkeypatch):
+    osc_file(tmp_path, stop=30 * NS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures, _ = run(["osc", "--window-ns", "4"], capsys)
+    assert code == 0
+    assert figures["f_ghz"] == pytest.approx(2.45, rel=1e-5)
+
+
+def test_osc_failures(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    fails(["osc"], capsys, "SIGNOFF_DIR")
+    fails(["osc", "--dir", str(tmp_path / "nowhere")], capsys, "does not exist")
+    fails(["osc", "--dir", str(tmp_path)], capsys, "no such file")
+
+    osc_file(tmp_path, stop=30 * NS)
+    fails(["osc", "--dir", str(tmp_path)], capsys, "longer than the record")
+    fails(["osc", "--dir", str(tmp_path), "--window-ns", "2"], capsys, "at least 8")
+
+    time = uneven_time(30 * NS)
+    write_wrdata(tmp_path / "osc.txt", time, outputs(time, 2.45e9, 0.8))
+    fails(["osc", "--dir", str(tmp_path), "--window-ns", "20"], capsys, "i\\(vsense\\)")
+
+
+@pytest.mark.parametrize(
+    "argv",
+    [
+        ["osc", "--window", "20"],
+        ["osc", "--window-ns", "0"],
+        ["osc", "--window-ns", "nan"],
+        ["osc", "--windows-ns", "20"],
+        ["oscillator"],
+        [],
+    ],
+)
+def test_bad_options_fail(argv, tmp_path, capsys):
+    with pytest.raises(SystemExit) as raised:
+        post.main(argv + ["--dir", str(tmp_path)])
+    assert raised.value.code != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_command_line(tmp_path):
+    osc_file(tmp_path, stop=30 * NS)
+    command = [sys.executable, "-m", "ctank.post", "osc", "--window-ns", "20"]
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    good = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert [FIGURE.match(line)[1] for line in good.stdout.splitlines()] == [
+        "vpp_v", "f_ghz", "idd_ma",
+    ]
+
+    (tmp_path / "osc.txt").write_text(" time v(outp) v(outn) i(vsense)\n 0 0.6 0.6 1e-3\n")
+    bad = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert "single time point" in bad.stderr
+
+
+# tuning
+
+def tuning_files(folder, runs):
+    for index, (frequency, vpp) in enumerate(runs):
+        time = uneven_time(20 * NS, seed=10 + index)
+        early = time < 5 * NS
+        columns = outputs(time, np.where(early, 2.0e9, frequency), np.where(early, 0.3, vpp))
+        write_wrdata(folder / f"tuning_{index}.txt", time, columns)
+
+
+def tuning_args(folder, codes="0,0,1,1", vtunes="0.2,1.0,0.2,1.0", *extra):
+    return ["tuning", "--dir", str(folder), "--codes", codes, "--vtunes", vtunes,
+            "--window-ns", "12", *extra]
+
+
+def test_tuning_covered(tmp_path, capsys):
+    tuning_files(tmp_path, [(2.40e9, 0.70), (2.55e9, 0.90), (2.30e9, 0.80), (2.42e9, 0.75)])
+    code, figures, _ = run(tuning_args(tmp_path), capsys)
+    assert code == 0
+    assert [figures[f"f_{index}"] for index in range(4)] == pytest.approx(
+        [2.40, 2.55, 2.30, 2.42], rel=1e-5
+    )
+    assert [figures[f"vpp_{index}"] for index in range(4)] == pytest.approx(
+        [0.70, 0.90, 0.80, 0.75], rel=2e-3
+    )
+    assert figures["fmin_ghz"] == pytest.approx(2.30, rel=1e-5)
+    assert figures["fmax_ghz"] == pytest.approx(2.55, rel=1e-5)
+    assert figures["gap_mhz"] == 0
+    assert figures["vpp_min_v"] == pytest.approx(0.70, rel=2e-3)
+    assert figures["vpp_max_v"] == pytest.approx(0.90, rel=2e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tuning_gap_and_extremes_in_either_order(tmp_path, capsys, reverse):
+    runs = [(2.45e9, 0.70), (2.55e9, 0.90), (2.30e9, 0.80), (2.42e9, 0.75)]
+    codes, vtunes = ["0", "0", "1", "1"], ["0.2", "1.0", "0.2", "1.0"]
+    if reverse:
+        runs, codes, vtunes = runs[::-1], codes[::-1], vtunes[::-1]
+    tuning_files(tmp_path, runs)
+    code, figures, _ = run(tuning_args(tmp_path, ",".join(codes), ",".join(vtunes)), capsys)
+    assert code == 0
+    assert figures["gap_mhz"] == pytest.approx(30, abs=0.1)
+    assert figures["fmin_ghz"] == pytest.approx(2.30, rel=1e-5)
+    assert figures["fmax_ghz"] == pytest.approx(2.55, rel=1e-5)
+    assert figures["vpp_min_v"] == pytest.approx(0.70, rel=2e-3)
+    assert figures["vpp_max_v"] == pytest.approx(0.90, rel=2e-3)
+
+
+def test_tuning_band_option(tmp_path, capsys):
+    tuning_files(tmp_path, [(2.40e9, 0.8), (2.55e9, 0.8), (2.30e9, 0.8), (2.42e9, 0.8)])
+    code, figures, _ = run(tuning_args(tmp_path, "0,0,1,1", "0.2,1.0,0.2,1.0",
+                                       "--band-ghz", "2.2,2.6"), capsys)
+    assert code == 0
+    assert figures["gap_mhz"] == pytest.approx(100, abs=0.1)
+
+
+def test_tuning_failures(tmp_path, capsys):
+    tuning_files(tmp_path, [(2.40e9, 0.8), (2.55e9, 0.8), (2.30e9, 0.8), (2.42e9, 0.8)])
+    fails(tuning_args(tmp_path, "0,0,1", "0.2,1.0,0.2"), capsys, "stray|also holds")
+    fails(tuning_args(tmp_path, "0,0,1,1,2", "0.2,1.0,0.2,1.0,0.2"), capsys, "tuning_4.txt")
+    fails(tuning_args(tmp_path, "0,0,1,1", "0.2,1.0,0.2"), capsys, "differ in length")
+    fails(tuning_args(tmp_path, "0,0,1,2", "0.2,1.0,0.2,1.0"), capsys, "single VTUNE")
+    fails(tuning_args(tmp_path, "0,0,1,1", "0.2,0.2,0.2,1.0"), capsys, "listed twice")
+    (tmp_path / "tuning_2.txt").write_text(" time v(outp) v(outn)\n")
+    fails(tuning_args(tmp_path), capsys, "no data rows")
+
+
+@pytest.mark.parametrize(
+    "argv",
+    [
+        ["--codes", "0,a", "--vtunes", "0.2,1.0", "--window-ns", "12"],
+        ["--codes", "0,,1", "--vtunes", "0.2,1.0,1.0", "--window-ns", "12"],
+        ["--codes", "0,0", "--vtunes", "0.2,1.0"],
+        ["--codes", "0,0", "--window-ns", "12"],
+        ["--codes", "0,0", "--vtunes", "0.2,1.0", "--window-ns", "12", "--band-ghz", "2.5,2.4"],
+    ],
+)
+def test_tuning_bad_options_fail(argv, tmp_path, capsys):
+    with pytest.raises(SystemExit) as raised:
+        post.main(["tuning", "--dir", str(tmp_path)] + argv)
+    assert raised.value.code != 0
+    assert capsys.readouterr().out == ""
+
+
+# pushing
+
+def pushing_file(folder, slopes):
+    supplies = (1.08, 1.20, 1.32)
+    targets = []
+    for run, vtune in enumerate(slopes):
+        time = uneven_time(10 * NS * len(supplies), seed=5 + run)
+        segment = np.minimum((time / (10 * NS)).astype(int), len(supplies) - 1)
+        levels = [2.40e9 + slopes[vtune] * 1e6 * (vdd - 1.2) for vdd in supplies]
+        targets += levels
+        write_wrdata(folder / f"pushing_{run}.txt", time, outputs(time, np.take(levels, segment), 0.8))
+    windows = ",".join(f"{10 * index + 2}:{10 * index + 9}" for index in range(len(supplies)))
+    vdds = ",".join(f"{vdd:g}" for vdd in supplies)
+    vtunes = ",".join(f"{vtune:g}" for vtune in slopes)
+    return targets, ["pushing", "--dir", str(folder), "--windows-ns", windows,
+                     "--vdds", vdds, "--vtunes", vtunes]
+
+
+@pytest.mark.parametrize("slopes", [{0.2: 15.0, 0.6: -22.0}, {0.2: -22.0, 0.6: 15.0}])
+def test_pushing(tmp_path, capsys, slopes):
+    targets, argv = pushing_file(tmp_path, slopes)
+    code, figures, _ = run(argv, capsys)
+    assert code == 0
+    assert [figures[f"f_{index}"] for index in range(6)] == pytest.approx(
+        [f / 1e9 for f in targets], rel=1e-6
+    )
+    assert figures["push_mhz_per_v"] == pytest.approx(22.0, abs=0.3)
+
+
+def test_pushing_failures(tmp_path, capsys):
+    _, argv = pushing_file(tmp_path, {0.2: 10.0})
+    fails(argv[:-3] + ["1.08,1.20"] + argv[-2:], capsys, "differ in length")
+    fails(argv[:-1] + ["0.2,0.2"], capsys, "VTUNE of its own")
+    fails(argv[:-1] + ["0.2,0.6"], capsys, "pushing_1.txt")
+    (tmp_path / "pushing_1.txt").write_text((tmp_path / "pushing_0.txt").read_text())
+    fails(argv, capsys, "also holds pushing_1.txt")
+    (tmp_path / "pushing_1.txt").unlink()
+    fails(argv[:4] + ["2:9"] + argv[5:6] + ["1.08"] + argv[7:], capsys, "fewer than two supply levels")
+    fails(argv[:6] + ["1.08,1.08,1.32"] + argv[7:], capsys, "repeated")
+    fails(argv[:4] + ["2:9,12:19,22:40"] + argv[5:], capsys, "outside the record")
+    with pytest.raises(SystemExit):
+        post.main(argv[:4] + ["2-9,12:19,22:29"] + argv[5:])
+    with pytest.raises(SystemExit):
+        post.main(argv[:4] + ["9:2,12:19,22:29"] + argv[5:])
+
+
+# step
+
+def step_file(folder, initial, final, ripple=0.0):
+    time = uneven_time(350 * NS, seed=6)
+    vpp = second_order(time, 100 * NS, initial, final)
+    vpp = vpp * (1 + ripple * np.sin(2 * np.pi * 100e6 * time))
+    write_wrdata(folder / "step.txt", time, outputs(time, 2.44e9, vpp))
+
+
+STEP = ["--step-ns", "100", "--before-ns", "50", "--final-ns", "100"]
+
+
+@pytest.mark.parametrize("initial, final", [(0.8, 0.88), (0.88, 0.8)])
+def test_step_overshoot(tmp_path, capsys, initial, final):
+    step_file(tmp_path, initial, final)
+    code, figures, _ = run(["step", "--dir", str(tmp_path)] + STEP, capsys)
+    assert code == 0
+    assert figures["vpp_before_v"] == pytest.approx(initial, rel=2e-3)
+    assert figures["vpp_after_v"] == pytest.approx(final, rel=2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(OVERSHOOT, abs=0.5)
+
+
+def test_step_smoothing_removes_ripple(tmp_path, capsys):
+    step_file(tmp_path, 0.8, 0.88, ripple=0.01)
+    _, raw, _ = run(["step", "--dir", str(tmp_path)] + STEP, capsys)
+    _, smoothed, _ = run(["step", "--dir", str(tmp_path), "--smooth-ns", "10"] + STEP, capsys)
+    assert raw["overshoot_pct"] > OVERSHOOT + 5
+    assert smoothed["overshoot_pct"] == pytest.approx(OVERSHOOT, abs=1.0)
+
+
+def test_step_failures(tmp_path, capsys):
+    step_file(tmp_path, 0.8, 0.8004)
+    fails(["step", "--dir", str(tmp_path)] + STEP, capsys, "too small")
+    step_file(tmp_path, 0.8, 0.88)
+    fails(["step", "--dir", str(tmp_path), "--step-ns", "100", "--before-ns", "150",
+           "--final-ns", "100"], capsys, "before the record")
+    fails(["step", "--dir", str(tmp_path), "--step-ns", "100", "--before-ns", "50",
+           "--final-ns", "300"], capsys, "before the step")
+    with pytest.raises(SystemExit):
+        post.main(["step", "--dir", str(tmp_path), "--step-ns", "100", "--final-ns", "100"])
+
+
+# wakeup
+
+def wakeup_file(folder, ready_ns=None, ready_level=None):
+    time = uneven_time(250 * NS, seed=8)
+    vpp = np.where(time > 30 * NS, 0.8 * (1 - np.exp(-(time - 30 * NS) / (20 * NS))), 0.0)
+    columns = outputs(time, 2.44e9, vpp)
+    if ready_ns is not None:
+        columns["v(ready)"] = 1.2 * np.clip((time - ready_ns * NS) / 200e-12 + 0.5, 0, 1)
+    if ready_level is not None:
+        columns["v(ready)"] = np.full_like(time, ready_level)
+    write_wrdata(folder / "wakeup.txt", time, columns)
+
+
+SETTLE_NS = 30 + 20 * math.log(10)
+WAKE = ["--release-ns", "20", "--final-ns", "50"]
+
+
+def test_wakeup_without_ready(tmp_path, capsys):
+    wakeup_file(tmp_path)
+    code, figures, _ = run(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys)
+    assert code == 0
+    assert list(figures) == ["t_wake_ns"]
+    assert figures["t_wake_ns"] == pytest.approx(SETTLE_NS - 20, abs=0.5)
+
+
+@pytest.mark.parametrize("ready_ns", [100.0, 60.0])
+def test_wakeup_ready_margin(tmp_path, capsys, ready_ns):
+    wakeup_file(tmp_path, ready_ns=ready_ns)
+    code, figures, _ = run(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys)
+    assert code == 0
+    assert figures["t_wake_ns"] == pytest.approx(SETTLE_NS - 20, abs=0.5)
+    assert figures["ready_margin_ns"] == pytest.approx(ready_ns - SETTLE_NS, abs=0.5)
+
+
+def test_wakeup_failures(tmp_path, capsys):
+    wakeup_file(tmp_path, ready_level=0.0)
+    fails(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys, "never rises")
+    fails(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys, "--vdd is needed")
+    wakeup_file(tmp_path, ready_level=1.2)
+    fails(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys, "already high")
+    wakeup_file(tmp_path)
+    fails(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys, "no v\\(ready\\)")
+    fails(["wakeup", "--dir", str(tmp_path), "--release-ns", "300", "--final-ns", "50"],
+          capsys, "outside the record")
+    fails(["wakeup", "--dir", str(tmp_path), "--release-ns", "100", "--final-ns", "50"],
+          capsys, "already within")
+
+
+# plot
+
+def test_plot(tmp_path):
+    osc_file(tmp_path, stop=40 * NS)
+    target = tmp_path / "osc.png"
+    assert plot.main([str(tmp_path / "osc.txt"), str(target)]) == 0
+    image = plot.plt.imread(target)
+    assert image.shape[:2] == (600, 800)
+    assert target.stat().st_size < 100_000
+    curves = plot.traces(post.read_wrdata(tmp_path / "osc.txt", ["i(vsense)"]))
+    times, current = curves["current"]
+    assert current[times > 30 * NS] == pytest.approx(1.3e-3, rel=0.02)
+    times, frequency = curves["frequency"]
+    assert frequency[times > 30 * NS] == pytest.approx(2.45e9, rel=1e-4)
+
+
+def test_plot_failures(tmp_path, capsys):
+    assert plot.main([str(tmp_path / "osc.txt"), str(tmp_path / "osc.png")]) != 0
+    assert plot.main([str(tmp_path / "osc.txt")]) != 0
+    assert not (tmp_path / "osc.png").exists()

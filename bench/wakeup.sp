@@ -1,0 +1,28 @@
+* wakeup: power-down release to settled amplitude, from a settled power-down state
+.include ../ip/vco.sp
+.include common.sp
+
+.param trel=20n tkick={trel+2n} tstep=1 dvref=0
+
+vsup vs 0 pulse({vdd-0.0125} {vdd+0.0125} 0 1n 1n 4n 10n)
+
+vtn vtn 0 0.6
+rtn vtn vtune 10k
+vb0 b0x 0 {vdd}
+vb1 b1x 0 {vdd}
+vb2 b2x 0 0
+rb0 b0x b0 50
+rb1 b1x b1 50
+rb2 b2x b2 50
+
+vpd pdx 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
+rpd pdx pd 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 5p 420n
+wrdata wakeup.txt v(outp) v(outn)
+.endc
+.end

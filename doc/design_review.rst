@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan and were checked by simulation of the blocks concerned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With VEA parked at VDD in power-down, the error amplifier had to slew about 0.5 V at 2 V/us before the tail conducted, so wake-up took 360 to 600 ns.
+     - high
+     - A start preset in vco_bias holds VEA, and so the tail gate, near the working V_SG in power-down. A series power switch opens the tail instead. In power-down the amplifier's second stage is opened and its miller capacitor holds the running voltage, so VEA does not jump at release.
+     - wakeup at every corner, pd at fast
+   * - R2
+     - Loop poles placed against a 6 MHz crossover left 37 to 50 degrees of phase margin at the cold corners.
+     - high
+     - The amplifier's unity-gain frequency is near 1.3 MHz, the loop crosses over near 3 MHz, and the tail filter, detector and output poles sit at 50 MHz or more.
+     - eamp and step at every corner
+   * - R3
+     - At the slow corner the static stack of the pair is about 1.1 V, above the 1.08 V supply, so the tail runs in triode.
+     - high
+     - The sizing tool fits V_T against L at every corner and prints the stacks. The tail is allowed into triode at slow and the loop sets its current as a resistor.
+     - osc and tuning at slow, the sizing report
+   * - R4
+     - A DC-coupled inversion-mode varactor with its gate at the tank common mode steps near VTUNE = 0.16 V, so most of its span falls below the tuning range and gaps open inside the band.
+     - high
+     - Varactor gates are coupled through cap_cmim and biased from VREF through 4 Mohm of rhigh, which puts the step near 0.45 V.
+     - tuning (gap, lowest and highest frequency) at every corner
+   * - R5
+     - With VEA referred to VSS, a supply step landed on the tail's V_SG beyond the filter corner and moved the core current by about 1.8 mA.
+     - high
+     - The amplifier's second stage is a PMOS from VDD and its first stage ends in a PMOS mirror, so VEA follows VDD. The pushing bench ramps the supply over 200 ns between levels.
+     - pushing at every corner
+   * - R6
+     - A 1 mV imbalance applied at release rang down in about 1.3 ns, long before the core had gain, so growth started from numerical residue.
+     - high
+     - The benches kick 1 mV differential through two bench capacitors 2 ns after release, once the tail conducts.
+     - osc and wakeup at every corner
+   * - R7
+     - A free-running 32 MHz clock in power-down costs about 4 uA in the sequencer's flip-flops.
+     - high
+     - The sequencer gates CLK with PD at its input.
+     - not built yet (listed in signoff/pending)
+   * - R8
+     - With the replica gates tied straight to their tap, a VREF step reached VRP at once and VPK only after the detector's RC, giving 24 to 37% overshoot.
+     - high
+     - The replica has the same coupling capacitors (to VSS) and bias resistors as the detector, padded so that both follow a VREF step at the same rate.
+     - step at every corner
+   * - R9
+     - The replica cancels V_GS but not the detector's rectification deficit, which is proportional to absolute temperature, so the amplitude drifted by about 10% over temperature.
+     - medium
+     - The replica runs at a higher current density, so its n·φt·ln(ratio) term cancels the deficit.
+     - osc and tuning at every corner, amplitude_mismatch
+   * - R10
+     - A tail sized for 1.1 mA leaks 1.3 to 2.7 uA when off at the fast corner.
+     - medium
+     - A minimum-length PMOS power switch in series with the tail, sized from its own off-current.
+     - pd at fast
+   * - R11
+     - At slow the error amplifier's input stack was exactly 1.08 V, and the set-point step took the input pair's tail out of saturation.
+     - medium
+     - The detector taps keep VRP at 0.25 V or less at slow. The sizing tool prints the stack at the 1.0675 V ripple trough with the step applied.
+     - step at slow, the sizing report
+   * - R12
+     - A triode tail at slow passes the supply ripple into the core current, about ±34 mV of differential amplitude.
+     - medium
+     - A ±35 mV line in the amplitude budget and a VDD-referred VEA.
+     - osc at every corner (it carries the ripple)
+   * - R13
+     - The fixes lengthen the transient runs beyond the first CPU budget.
+     - medium
+     - The benches were budgeted again and their measured CPU time is recorded in the README.
+     - the CPU table of the README

@@ -299,3 +299,23 @@ def time_average(time, values, start, stop):
 
 def mean_current(time, current, start, stop):
     return time_average(time, current, start, stop)
+
+
+def band_edges(frequency, magnitude, level, peak):
+    """Frequencies on either side of the peak where the magnitude falls through level."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if not 0 < peak < len(magnitude) - 1 or magnitude[peak] <= level:
+        raise MeasureError("the peak must lie inside the sweep and above the level")
+    below = np.nonzero(magnitude[:peak] < level)[0]
+    above = np.nonzero(magnitude[peak:] < level)[0]
+    if not len(below) or not len(above):
+        raise MeasureError("the sweep does not reach the level on both sides of the peak")
+
+    def cross(first, second):
+        return np.interp(level, sorted([magnitude[first], magnitude[second]]),
+                         [frequency[first], frequency[second]][:: 1 if magnitude[first] < magnitude[second] else -1])
+
+    left = below[-1]
+    right = peak + above[0]
+    return cross(left, left + 1), cross(right - 1, right)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ctank import measure
+from ctank import leeson, measure
 from ctank.measure import MeasureError
 from ctank.waveform import WaveformError, read_wrdata
 
@@ -243,7 +243,42 @@ def wakeup(args, folder):
     return figures
 
 
-BENCHES = {"osc": osc, "tuning": tuning, "pushing": pushing, "step": step, "wakeup": wakeup}
+def pnoise(args, folder):
+    tank = read_wrdata(folder / "pnoise_tank.txt", ("zmag",), scale="frequency")
+    core = read_wrdata(folder / "pnoise_core.txt", ("zrun",), scale="frequency")
+    noise = read_wrdata(folder / "pnoise_noise.txt", ("onoise_spectrum",), scale="frequency")
+    temperature = args.temp_c if args.temp_c is not None else os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise InputError("no temperature: set SIGNOFF_TEMP or give --temp-c")
+    temperature_k = float(temperature) + 273.15
+
+    # loaded tank, core off: resonance, parallel resistance and Q
+    frequency, impedance = tank["frequency"], tank["zmag"]
+    peak = int(np.argmax(impedance))
+    if peak in (0, len(impedance) - 1):
+        raise MeasureError("the tank's resonance lies at the edge of the sweep")
+    rp = impedance[peak]
+    low, high = measure.band_edges(frequency, impedance, rp / math.sqrt(2), peak)
+    q_loaded = frequency[peak] / (high - low)
+
+    # running core: noise over the tank's own 4kT/Rp, both seen through the same impedance
+    if not np.array_equal(core["frequency"], noise["frequency"]):
+        raise InputError("the core's impedance and noise sweeps differ in frequency")
+    near = int(np.argmax(core["zrun"]))
+    if near in (0, len(core["zrun"]) - 1):
+        raise MeasureError("the running core's resonance lies at the edge of the sweep")
+    tank_psd = 4 * leeson.BOLTZMANN * temperature_k / rp * core["zrun"][near] ** 2
+    f0 = core["frequency"][near]
+    try:
+        factor = leeson.excess_noise_factor(noise["onoise_spectrum"][near] ** 2, tank_psd)
+        level = leeson.phase_noise_dbc(args.offset_mhz * 1e6, f0, q_loaded, args.vpk, rp, factor, temperature_k)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    return [("f0_ghz", f0 / 1e9), ("rp_ohm", rp), ("q_loaded", q_loaded),
+            ("noise_factor", factor), ("l1m_dbc", level)]
+
+
+BENCHES = {"pnoise": pnoise, "osc": osc, "tuning": tuning, "pushing": pushing, "step": step, "wakeup": wakeup}
 
 
 def _parser():
@@ -288,6 +323,11 @@ def _parser():
                      help="PD release time in ns")
     sub.add_argument("--final-ns", type=_positive, required=True, help="final window in ns")
     sub.add_argument("--vdd", type=_positive, help="supply in V, needed with v(ready)")
+
+    sub = bench("pnoise", "pnoise_*.txt: Leeson estimate from the tank and the core's .noise")
+    sub.add_argument("--offset-mhz", type=_positive, required=True, help="offset frequency in MHz")
+    sub.add_argument("--vpk", type=_positive, required=True, help="differential peak amplitude in V")
+    sub.add_argument("--temp-c", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
 
     for name in ("step", "wakeup"):
         benches.choices[name].add_argument(

@@ -36,7 +36,7 @@ class Waveform:
             )
 
 
-def read_wrdata(path, columns=()):
+def read_wrdata(path, columns=(), scale="time"):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
@@ -47,9 +47,9 @@ def read_wrdata(path, columns=()):
     if header_index is None:
         raise WaveformError(f"{path}: empty file")
     names = lines[header_index].split()
-    if names[0] != "time":
+    if names[0] != scale:
         raise WaveformError(
-            f"{path}: first column is {names[0]!r}, expected 'time'"
+            f"{path}: first column is {names[0]!r}, expected {scale!r}"
             " (write with wr_singlescale and wr_vecnames)"
         )
     if len(set(names)) != len(names):
@@ -82,13 +82,13 @@ def read_wrdata(path, columns=()):
             f"{path}: {data[row, column]} in column {names[column]!r}, data row {row + 1}"
         )
     if len(data) < 2:
-        raise WaveformError(f"{path}: a single time point")
+        raise WaveformError(f"{path}: a single {scale} point")
     steps = np.diff(data[:, 0])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0))
         raise WaveformError(
-            f"{path}: time does not increase after data row {row + 1}"
-            f" ({data[row, 0]:.9g} s to {data[row + 1, 0]:.9g} s)"
+            f"{path}: {scale} does not increase after data row {row + 1}"
+            f" ({data[row, 0]:.9g} to {data[row + 1, 0]:.9g})"
         )
 
     waveform = Waveform(path, names, data)

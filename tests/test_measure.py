@@ -372,3 +372,31 @@ def test_current_with_ripple():
     start = 2 / F0
     stop = start + 60 / F0
     assert measure.mean_current(time, current, start, stop) == pytest.approx(1.3e-3, rel=1e-4)
+
+
+# band edges of a resonance
+
+def lorentzian(frequency, f0, q, peak):
+    return peak / np.sqrt(1 + (q * (frequency / f0 - f0 / frequency)) ** 2)
+
+
+@pytest.mark.parametrize("q", [8.0, 16.0])
+def test_band_edges(q):
+    frequency = np.linspace(2.0e9, 3.0e9, 4001)
+    magnitude = lorentzian(frequency, 2.44e9, q, 300.0)
+    peak = int(np.argmax(magnitude))
+    low, high = measure.band_edges(frequency, magnitude, 300.0 / np.sqrt(2), peak)
+    assert low < 2.44e9 < high
+    assert 2.44e9 / (high - low) == pytest.approx(q, rel=0.01)
+
+
+def test_band_edges_failures():
+    frequency = np.linspace(2.0e9, 3.0e9, 101)
+    magnitude = lorentzian(frequency, 2.44e9, 2.0, 300.0)
+    peak = int(np.argmax(magnitude))
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges(frequency, magnitude, 300.0 / np.sqrt(2), peak)
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges(frequency, magnitude, 400.0, peak)
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges(frequency, magnitude, 100.0, 0)

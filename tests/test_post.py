@@ -399,3 +399,47 @@ def test_plot_failures(tmp_path, capsys):
     assert plot.main([str(tmp_path / "osc.txt"), str(tmp_path / "osc.png")]) != 0
     assert plot.main([str(tmp_path / "osc.txt")]) != 0
     assert not (tmp_path / "osc.png").exists()
+
+
+# pnoise
+
+def write_sweep(path, frequency, name, values):
+    with open(path, "w") as handle:
+        handle.write(f" frequency       {name}\n")
+        np.savetxt(handle, np.column_stack([frequency, values]), fmt="% .8e", newline=" \n")
+
+
+def resonance(frequency, f0, q, peak):
+    return peak / np.sqrt(1 + (q * (frequency / f0 - f0 / frequency)) ** 2)
+
+
+def pnoise_files(folder, factor, q=10.0, rp=300.0, temperature_k=300.15):
+    frequency = np.linspace(2.0e9, 3.0e9, 2001)
+    write_sweep(folder / "pnoise_tank.txt", frequency, "zmag", resonance(frequency, 2.44e9, q, rp))
+    running = resonance(frequency, 2.40e9, 400.0, 5e4)
+    write_sweep(folder / "pnoise_core.txt", frequency, "zrun", running)
+    density = np.sqrt(factor * 4 * 1.380649e-23 * temperature_k / rp) * running
+    write_sweep(folder / "pnoise_noise.txt", frequency, "onoise_spectrum", density)
+    return ["pnoise", "--dir", str(folder), "--offset-mhz", "1", "--vpk", "0.4", "--temp-c", "27"]
+
+
+@pytest.mark.parametrize("factor", [2.0, 4.0])
+def test_pnoise(tmp_path, capsys, factor):
+    code, figures, _ = run(pnoise_files(tmp_path, factor), capsys)
+    assert code == 0
+    assert figures["noise_factor"] == pytest.approx(factor, rel=0.01)
+    assert figures["q_loaded"] == pytest.approx(10.0, rel=0.01)
+    assert figures["rp_ohm"] == pytest.approx(300.0, rel=0.001)
+    assert figures["f0_ghz"] == pytest.approx(2.40, abs=0.001)
+    power = 0.4 ** 2 / (2 * 300.0)
+    expected = 10 * math.log10(2 * factor * 1.380649e-23 * 300.15 / power * (1 + (2.40e9 / (2 * 10.0 * 1e6)) ** 2))
+    assert figures["l1m_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_pnoise_failures(tmp_path, capsys, monkeypatch):
+    argv = pnoise_files(tmp_path, 3.0)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    fails(argv[:-2], capsys, "temperature")
+    fails(pnoise_files(tmp_path, 0.5), capsys, "below the tank")
+    (tmp_path / "pnoise_noise.txt").unlink()
+    fails(argv, capsys, "no such file")

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -12,16 +13,16 @@ from ctank import acm
 
 KIT = "ihp-sg13g2"
 WIDTH = 10.0
-LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0)
+FINGER = 5.0
+LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 12.0)
 CV_LENGTHS = (1.0, 2.0, 4.0)
 DRAIN = 0.6
 SWEEP_BOTTOM = -0.3
 SWEEP_TOP = 1.2
 SWEEP_STEP = 0.005
 SWEEP_POINTS = int(round((SWEEP_TOP - SWEEP_BOTTOM) / SWEEP_STEP)) + 1
-DIFFUSION = 0.27
 TRIODE_DRAIN = 0.01
-GATE_BOTTOM = 0.9
+GATE_BOTTOM = 0.6
 GATE_TOP = 1.4
 GATE_STEP = 0.01
 GATE_POINTS = int(round((GATE_TOP - GATE_BOTTOM) / GATE_STEP)) + 1
@@ -42,6 +43,33 @@ CORNERS = (
 )
 
 TYPES = ("nmos", "pmos")
+
+# diffusion extensions of sg13g2_moslv_mod.lib, in um
+Z1 = 0.34
+Z2 = 0.38
+
+
+def fingers(width, finger=FINGER):
+    count = int(np.ceil(width / finger - 1e-6))
+    if count < 1:
+        raise ValueError(f"W = {width} um gives no finger")
+    return count
+
+
+def junctions(width, count):
+    """as, ad (um2) and ps, pd (um) of a device of `count` fingers, as the kit computes them."""
+    if count < 1 or count != int(count):
+        raise ValueError(f"finger count {count} is not a positive integer")
+    finger = width / count
+    if count % 2:
+        area = finger * (Z1 + (count - 1) / 2 * Z2)
+        perimeter = 2 * (finger * ((count - 1) / 2 + 1) + Z1 + (count - 1) / 2 * Z2)
+        return area, area, perimeter, perimeter
+    inner = max(count - 2, 0) / 2
+    return (finger * (2 * Z1 + inner * Z2),
+            finger * Z2 / 2 * count,
+            2 * (finger * (2 + inner) + 2 * Z1 + inner * Z2),
+            (finger + Z2) * count)
 
 
 @dataclass
@@ -82,6 +110,30 @@ class TypeFit:
     def phit(self):
         return acm.thermal_voltage(self.corner.temperature)
 
+    def record(self):
+        return {"lengths": rounded(self.lengths), "n": rounded(self.n), "ish": rounded(self.ish),
+                "vt0": rounded(self.vt0), "gates": rounded(self.gates),
+                "sheet": [rounded(row) for row in self.sheet]}
+
+    @classmethod
+    def from_record(cls, kind, corner, record):
+        missing = [key for key in ("lengths", "n", "ish", "vt0", "gates", "sheet") if key not in record]
+        if missing:
+            raise ValueError(f"fit of sg13_lv_{kind} at {corner.name} lacks {', '.join(missing)}")
+        values = {key: np.array(record[key], dtype=float) for key in ("lengths", "n", "ish", "vt0", "gates", "sheet")}
+        size = values["lengths"].size
+        if any(values[key].shape != (size,) for key in ("n", "ish", "vt0")) \
+                or values["sheet"].shape != (size, values["gates"].size):
+            raise ValueError(f"fit of sg13_lv_{kind} at {corner.name} has columns of unequal length")
+        if not all(np.all(np.isfinite(array)) for array in values.values()):
+            raise ValueError(f"fit of sg13_lv_{kind} at {corner.name} holds NaN or inf")
+        return cls(kind, corner, **values)
+
+
+def rounded(values, digits=6):
+    """Values to `digits` significant digits, so that a stored fit reads back exactly."""
+    return [float(f"{value:.{digits - 1}e}") for value in np.asarray(values, dtype=float)]
+
 
 @dataclass
 class KitFit:
@@ -89,7 +141,47 @@ class KitFit:
     cox: dict
 
     def get(self, kind, corner):
+        if (kind, corner) not in self.fits:
+            raise ValueError(f"no fit of sg13_lv_{kind} at {corner}")
         return self.fits[(kind, corner)]
+
+    def rounded(self):
+        fits = {key: TypeFit.from_record(fit.kind, fit.corner, fit.record()) for key, fit in self.fits.items()}
+        return KitFit(fits, {kind: rounded([value])[0] for kind, value in self.cox.items()})
+
+    def record(self, corners):
+        return {"kit": KIT, "cox": dict(self.cox),
+                "fits": {f"{kind} {corner}": self.get(kind, corner).record()
+                         for kind in TYPES for corner in corners}}
+
+    @classmethod
+    def from_record(cls, record):
+        if record.get("kit") != KIT:
+            raise ValueError(f"fit is for kit {record.get('kit')!r}, not {KIT}")
+        missing = [key for key in ("cox", "fits") if key not in record]
+        if missing:
+            raise ValueError(f"fit lacks {', '.join(missing)}")
+        corners = {corner.name: corner for corner in CORNERS}
+        fits = {}
+        for key, entry in record["fits"].items():
+            kind, _, name = key.partition(" ")
+            if kind not in TYPES or name not in corners:
+                raise ValueError(f"fit has an unknown entry {key!r}")
+            fits[(kind, name)] = TypeFit.from_record(kind, corners[name], entry)
+        if set(record["cox"]) != set(TYPES):
+            raise ValueError("fit must give Cox for nmos and pmos")
+        return cls(fits, {kind: float(record["cox"][kind]) for kind in TYPES})
+
+
+def load_fit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no stored fit {path}: run python3 -m ctank.sizing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not valid JSON: {error}") from None
+    return KitFit.from_record(record)
 
 
 def models():
@@ -113,10 +205,10 @@ def write_spiceinit(folder, ngspice_folder):
 
 
 def device(name, drain, gate, kind, length):
-    area = WIDTH * DIFFUSION
-    perimeter = 2 * (WIDTH + DIFFUSION)
-    return (f"X{name} {drain} {gate} 0 0 sg13_lv_{kind} w={WIDTH}u l={length}u "
-            f"as={area:.4f}p ad={area:.4f}p ps={perimeter:.4f}u pd={perimeter:.4f}u")
+    count = fingers(WIDTH)
+    source_area, drain_area, source_perimeter, drain_perimeter = junctions(WIDTH, count)
+    return (f"X{name} {drain} {gate} 0 0 sg13_lv_{kind} w={WIDTH}u l={length}u ng={count} "
+            f"as={source_area:.4f}p ad={drain_area:.4f}p ps={source_perimeter:.4f}u pd={drain_perimeter:.4f}u")
 
 
 def sweep_deck(title, kind, corner, ngspice_folder, output, drain, bottom, top, step):

@@ -215,7 +215,7 @@ def step(args, folder):
 
 
 def wakeup(args, folder):
-    wave = read_wrdata(folder / "wakeup.txt", OUTPUTS)
+    wave = read_wrdata(folder / args.file, OUTPUTS)
     release = args.release_ns * NS
     if not wave.time[0] <= release < wave.time[-1]:
         raise InputError("PD release lies outside the record")
@@ -323,6 +323,7 @@ def _parser():
                      help="PD release time in ns")
     sub.add_argument("--final-ns", type=_positive, required=True, help="final window in ns")
     sub.add_argument("--vdd", type=_positive, help="supply in V, needed with v(ready)")
+    sub.add_argument("--file", default="wakeup.txt", help="record in the run folder (default wakeup.txt)")
 
     sub = bench("pnoise", "pnoise_*.txt: Leeson estimate from the tank and the core's .noise")
     sub.add_argument("--offset-mhz", type=_positive, required=True, help="offset frequency in MHz")

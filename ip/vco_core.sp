@@ -11,7 +11,7 @@ X3 OUTP OUTN B0 B1 B2 VREF VDD VSS vco_bank
 X4 VDD VT VEA PD PDB vco_tail
 
 * fixed tank capacitance, differential to save area
-XC1 OUTP OUTN cap_cmim w=30u l=30u
+XC1 OUTP OUTN cap_cmim w=28.2u l=28.2u
 
 * VTUNE decoupling against the varactors' common-mode current at 2 f0
 XC2 VTUNE VSS cap_cmim w=20u l=20u

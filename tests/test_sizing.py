@@ -6,22 +6,23 @@ import pytest
 from ctank import acm, kit, sizing
 
 # V_T0 falls with L as in the kit's halo devices
-VT0 = {"nmos": (0.43, 0.35, 0.31, 0.27, 0.24, 0.22, 0.21),
-       "pmos": (0.44, 0.42, 0.35, 0.33, 0.32, 0.31, 0.31)}
+VT0 = {"nmos": (0.43, 0.35, 0.31, 0.27, 0.24, 0.22, 0.21, 0.20),
+       "pmos": (0.44, 0.42, 0.35, 0.33, 0.32, 0.31, 0.31, 0.30)}
 ISH = {"nmos": 190e-9, "pmos": 50e-9}
+SHEET = {"nmos": 750.0, "pmos": 2400.0}
 SLOW_SHIFT = 0.08
 SLOW_ISH = 0.7
 
 
 def synthetic_fits():
     lengths = np.array(kit.LENGTHS)
-    gates = np.linspace(0.9, 1.4, 51)
+    gates = np.linspace(0.6, 1.4, 81)
     fits = {}
     for kind in kit.TYPES:
         for corner in kit.CORNERS:
             shift = {"tt": 0.0, "slow": SLOW_SHIFT, "fast": -SLOW_SHIFT}[corner.name]
             scale = {"tt": 1.0, "slow": SLOW_ISH, "fast": 1 / SLOW_ISH}[corner.name]
-            sheet = np.outer(lengths / 0.13, 2500.0 / gates / scale)
+            sheet = np.outer(lengths / 0.13, SHEET[kind] / gates / scale)
             fits[(kind, corner.name)] = kit.TypeFit(
                 kind, corner, lengths, np.full(lengths.size, 1.25), np.full(lengths.size, ISH[kind] * scale),
                 np.array(VT0[kind]) + shift, gates, sheet)
@@ -47,8 +48,37 @@ def test_impossible_width_is_rejected():
 
 def test_switch_width_known_answer():
     assert sizing.switch_width(20.0, 2000.0) == pytest.approx(100.0)
-    assert sizing.fingers(100.0) == 10
-    assert sizing.fingers(100.01) == 11
+    assert sizing.varactor_width(1.0e-12, 0.0125, 1.0) == pytest.approx(80.0)
+    assert kit.fingers(100.0) == 20
+    assert kit.fingers(100.01) == 21
+    assert kit.fingers(0.3) == 1
+
+
+@pytest.mark.parametrize("width, count, expected", [
+    (40.0, 8, (9.1, 7.6, 53.64, 43.04)),
+    (12.0, 3, (2.88, 2.88, 17.44, 17.44)),
+    (1.0, 1, (0.34, 0.34, 2.68, 2.68)),
+    (4.0, 2, (1.36, 0.76, 9.36, 4.76)),
+])
+def test_junctions_known_answer(width, count, expected):
+    assert kit.junctions(width, count) == pytest.approx(expected)
+
+
+def test_finger_override():
+    fits = synthetic_fits()
+    device = {"name": "d", "type": "nmos", "current": 2.5, "inversion": 1.2, "length": 0.5}
+    assert sizing.size(device, fits, 0.5).fingers == 2
+    assert sizing.size(dict(device, fingers=8), fits, 0.5).fingers == 8
+    with pytest.raises(ValueError, match="wider than 5 um"):
+        sizing.size(dict(device, inversion=0.5, fingers=2), fits, 0.5)
+
+
+def test_switch_drive_is_held():
+    fits = synthetic_fits()
+    device = {"name": "s", "type": "pmos", "kind": "switch", "resistance": 1000.0, "length": 0.13}
+    rail = sizing.size(device, fits, 0.13).width
+    assert rail == pytest.approx(2.0, abs=0.01)
+    assert sizing.size(dict(device, drive=0.9), fits, 0.13).width == pytest.approx(rail * 1.2 / 0.9, abs=0.01)
 
 
 def test_wrong_kit_is_rejected():
@@ -61,7 +91,7 @@ def test_length_outside_fit_is_rejected():
     with pytest.raises(ValueError, match="outside the fitted range"):
         fit.at(0.1)
     with pytest.raises(ValueError, match="outside the fitted range"):
-        fit.at(5.0)
+        fit.at(13.0)
 
 
 def test_garbled_ngspice_output_is_rejected(tmp_path):
@@ -82,34 +112,67 @@ def test_garbled_ngspice_output_is_rejected(tmp_path):
 def test_table_faults_are_rejected(tmp_path, table):
     text = sizing.TABLE.read_text()
     path = tmp_path / "devices.toml"
-    path.write_text(text.replace("[stack]", "[stacks]"))
-    with pytest.raises(ValueError, match="no \\[stack\\]"):
-        sizing.load(path)
-    path.write_text(text.replace("current = 1100.0\n", ""))
-    with pytest.raises(ValueError, match="tail lacks current"):
-        sizing.load(path)
-    path.write_text(text.replace('tail = "tail"', 'tail = "tails"'))
-    with pytest.raises(ValueError, match="tails"):
-        sizing.load(path)
+    faults = [
+        (text.replace("[stack]", "[stacks]"), "no \\[stack\\]"),
+        (text.replace('tail = "tail"', 'tail = "tails"'), "tails"),
+        (text.replace("slow_current", "least_current"), "lacks slow_current"),
+        (text.replace("current = 1000.0\n", ""), "tail lacks current"),
+        (text.replace('kind = "varactor"\ncapacitance', 'kind = "varactor"\nfarads'), "lacks capacitance"),
+        (text.replace('kind = "varactor"', 'kind = "varicap"'), "unknown kind"),
+        (text.replace('instances = ["XM3", "XM4"]', 'instances = ["XM1", "XM4"]'), "XM1 is in both"),
+        (text.replace('type = "pmos"', 'type = "pfet"', 1), "not nmos or pmos"),
+        (text.replace("fingers = 8", "fingers = 0"), "not a positive integer"),
+        (text.replace('length = "pair"', "length = 0.3"), "neither pair group"),
+    ]
+    for faulty, message in faults:
+        assert faulty != text, message
+        path.write_text(faulty)
+        with pytest.raises(ValueError, match=message):
+            sizing.load(path)
 
 
-def test_pair_gets_longest_length_that_fits(table):
+def verdicts(design):
+    return {row["length"]: row["failed"] for row in design.candidates}
+
+
+def test_pair_gets_longest_length_that_passes(table):
     stack, devices = table
-    design = sizing.Design(synthetic_fits(), stack, devices)
-    fitting = [row["length"] for row in design.candidates if row["fits"]]
-    assert len(fitting) >= 2
-    assert design.pair_length == max(fitting)
-    assert not all(row["fits"] for row in design.candidates)
+    roomy = dict(stack, pair_capacitance=2.0)
+    design = sizing.Design(synthetic_fits(), roomy, devices)
+    assert verdicts(design) == {0.13: ["stack", "conductance"], 0.2: ["stack", "conductance"], 0.3: [], 0.5: []}
+    assert design.pair_length == 0.5
 
-    reverse = dict(stack, pair_lengths=list(reversed(stack["pair_lengths"])))
-    assert sizing.Design(synthetic_fits(), reverse, devices).pair_length == design.pair_length
+    tight = dict(stack, pair_capacitance=0.8)
+    assert sizing.Design(synthetic_fits(), tight, devices).pair_length == 0.3
+
+    reverse = dict(roomy, pair_lengths=list(reversed(stack["pair_lengths"])))
+    assert sizing.Design(synthetic_fits(), reverse, devices).pair_length == 0.5
 
 
-def test_pair_without_enough_conductance_is_rejected(table):
+def test_pair_falls_back_to_shortest_length_that_starts(table):
     stack, devices = table
-    lossy = dict(stack, tank_resistance=10.0)
-    with pytest.raises(ValueError, match="no pair length"):
-        sizing.Design(synthetic_fits(), lossy, devices)
+    design = sizing.Design(synthetic_fits(), dict(stack, pair_capacitance=0.45), devices)
+    assert all("capacitance" in failed for failed in verdicts(design).values())
+    assert design.pair_length == 0.3
+    assert "its capacitance rule is not met" in sizing.render(design)
+
+    lossy = dict(stack, pair_capacitance=2.0, tank_resistance=600.0)
+    assert verdicts(sizing.Design(synthetic_fits(), lossy, devices))[0.2] == ["stack"]
+
+
+def test_pair_that_cannot_start_is_rejected(table):
+    stack, devices = table
+    with pytest.raises(ValueError, match="no pair length starts"):
+        sizing.Design(synthetic_fits(), dict(stack, slow_current=5000.0), devices)
+    with pytest.raises(ValueError, match="no pair length starts"):
+        sizing.Design(synthetic_fits(), dict(stack, tank_resistance=10.0), devices)
+
+
+def test_verdict_names_every_failed_rule():
+    assert sizing.verdict({"failed": []}) == "passes"
+    assert sizing.verdict({"failed": ["stack"]}) == "fails stack"
+    assert sizing.verdict({"failed": ["capacitance", "stack", "conductance"]}) == \
+        "fails capacitance, stack and conductance"
 
 
 def test_pair_current_must_be_half_the_tail(table):
@@ -120,22 +183,37 @@ def test_pair_current_must_be_half_the_tail(table):
         sizing.Design(synthetic_fits(), stack, devices)
 
 
+def test_stack_current_fills_the_supply(table):
+    stack, devices = table
+    design = sizing.Design(synthetic_fits(), stack, devices)
+    pair = design.pair()
+    current = design.stack_current("slow", 1.08, pair)
+    resistance = design.resistance("power_switch", "slow", 1.08)
+    assert sum(design.pair_voltages("slow", current, pair)) + current * resistance == pytest.approx(1.08)
+    assert design.stack_current("slow", 1.2, pair) > current
+
+    design.pair_voltages = lambda corner, current, pair: [0.6, 0.6]
+    with pytest.raises(ValueError, match="does not fill 1.08 V"):
+        design.stack_current("slow", 1.08, pair)
+
+
 def test_core_stack_known_answer(table):
     stack, devices = table
-    fits = synthetic_fits()
-    design = sizing.Design(fits, stack, devices)
-    length = design.pair_length
-    index = kit.LENGTHS.index(length)
+    design = sizing.Design(synthetic_fits(), stack, devices)
     phit = acm.thermal_voltage(-40.0)
     terms, margin = design.core_stack("slow", 1.08)
 
-    level_n = 550e-6 / (ISH["nmos"] * SLOW_ISH * design.widths["pair_nmos"] / length)
-    level_p = 550e-6 / (ISH["pmos"] * SLOW_ISH * design.widths["pair_pmos"] / length)
-    assert level_n == pytest.approx(4 / SLOW_ISH, rel=0.01)
-    assert terms[0] == pytest.approx(acm.vgs(level_n, 1.25, VT0["nmos"][index] + SLOW_SHIFT, phit))
-    assert terms[1] == pytest.approx(acm.vgs(level_p, 1.25, VT0["pmos"][index] + SLOW_SHIFT, phit))
-    assert terms[2] == pytest.approx(phit * (np.sqrt(1 + 16 / SLOW_ISH) + 3), rel=0.01)
-    assert terms[3] == pytest.approx(1100e-6 * 20.0 / SLOW_ISH * 1.2 / 1.08, rel=0.01)
+    length_n = design.pair_length
+    length_p = devices["pair_pmos"]["length"]
+    level_n = 500e-6 / (ISH["nmos"] * SLOW_ISH * design.widths["pair_nmos"] / length_n)
+    level_p = 500e-6 / (ISH["pmos"] * SLOW_ISH * design.widths["pair_pmos"] / length_p)
+    assert level_n == pytest.approx(devices["pair_nmos"]["inversion"] / SLOW_ISH, rel=0.01)
+    assert terms[0] == pytest.approx(acm.vgs(level_n, 1.25, VT0["nmos"][kit.LENGTHS.index(length_n)] + SLOW_SHIFT, phit))
+    assert terms[1] == pytest.approx(acm.vgs(level_p, 1.25, VT0["pmos"][kit.LENGTHS.index(length_p)] + SLOW_SHIFT, phit))
+    tail = devices["tail"]["inversion"] / SLOW_ISH
+    assert terms[2] == pytest.approx(phit * (np.sqrt(1 + tail) + 3), rel=0.01)
+    switch = devices["power_switch"]["resistance"]
+    assert terms[3] == pytest.approx(1000e-6 * switch / SLOW_ISH * 1.2 / 1.08, rel=0.01)
     assert margin == pytest.approx(1.08 - sum(terms))
 
 
@@ -143,20 +221,62 @@ def test_amplifier_stack_known_answer(table):
     stack, devices = table
     design = sizing.Design(synthetic_fits(), stack, devices)
     terms, margin = design.amplifier_stack("tt", 1.2)
+    level = devices["amplifier_input"]["inversion"]
     assert terms[0] == pytest.approx(0.275)
-    assert terms[1] == pytest.approx(acm.vgs(2.0, 1.25, VT0["pmos"][4], acm.thermal_voltage(27.0)), abs=1e-3)
+    assert terms[1] == pytest.approx(acm.vgs(level, 1.25, VT0["pmos"][4], acm.thermal_voltage(27.0)), abs=1e-3)
     assert margin == pytest.approx(1.2 - sum(terms))
 
 
-def test_check_flags_a_stale_document(tmp_path, monkeypatch):
+def test_check_flags_stale_outputs(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "fit", synthetic_fits)
     output = tmp_path / "sizing.md"
-    assert sizing.main(["--check", "--output", str(output)]) == 1
-    assert sizing.main(["--output", str(output)]) == 0
+    stored = tmp_path / "fit_tt.json"
+    paths = ["--output", str(output), "--fixture", str(stored)]
+    assert sizing.main(["--check", *paths]) == 1
+    assert sizing.main(paths) == 0
     assert output.read_text().startswith(sizing.GENERATED)
-    assert sizing.main(["--check", "--output", str(output)]) == 0
+    assert sizing.main(["--check", *paths]) == 0
     output.write_text(output.read_text().replace("vco_tail", "vco_tails", 1))
-    assert sizing.main(["--check", "--output", str(output)]) == 1
+    assert sizing.main(["--check", *paths]) == 1
+    assert sizing.main(paths) == 0
+    stored.write_text(stored.read_text().replace('"pair_length": 0.3', '"pair_length": 0.5'))
+    assert sizing.main(["--check", *paths]) == 1
+
+
+def test_fixture_round_trip(tmp_path, table):
+    stack, devices = table
+    design = sizing.Design(synthetic_fits().rounded(), stack, devices)
+    path = tmp_path / "fit_tt.json"
+    path.write_text(sizing.fixture(design))
+    fits, length = sizing.load_fixture(path)
+    assert length == design.pair_length
+    assert sizing.sizes(devices, fits, length) == design.sizes
+    with pytest.raises(ValueError, match="no fit of sg13_lv_nmos at slow"):
+        fits.get("nmos", "slow")
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    ('"generated_by": "python3 -m ctank.sizing"', '"generated_by": "hand"', ValueError, "not written by"),
+    ('"pair_length": 0.3', '"pair_length": null', ValueError, "no pair length"),
+    ('"kit": "ihp-sg13g2"', '"kit": "nokit"', ValueError, "nokit"),
+    ('"vt0": [', '"vt0": [0.3, ', ValueError, "unequal length"),
+    ('"vt0": [0.43,', '"vt0": [NaN,', ValueError, "NaN"),
+    ('"cox": {', '"cox": {"xmos": 1, ', ValueError, "Cox for nmos and pmos"),
+    ('"fits": {', '"fits": \n', ValueError, "not valid JSON"),
+])
+def test_garbled_fixture_is_rejected(tmp_path, table, old, new, error, message):
+    stack, devices = table
+    text = sizing.fixture(sizing.Design(synthetic_fits().rounded(), stack, devices))
+    path = tmp_path / "fit_tt.json"
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(error, match=message):
+        sizing.load_fixture(path)
+
+
+def test_missing_fixture_is_rejected(tmp_path):
+    with pytest.raises(RuntimeError, match="no stored fit"):
+        sizing.load_fixture(tmp_path / "fit_tt.json")
 
 
 @pytest.mark.kit
@@ -180,6 +300,7 @@ def test_kit_fit(tmp_path):
     assert fits.get("pmos", "tt").ish[3] < fits.get("nmos", "tt").ish[3] / 2
 
     stack, devices = sizing.load()
-    text = sizing.render(sizing.Design(fits, stack, devices))
-    assert sizing.DOCUMENT.read_text() == text, "doc/sizing.md is stale: run python3 -m ctank.sizing"
+    design = sizing.Design(fits.rounded(), stack, devices)
+    assert sizing.DOCUMENT.read_text() == sizing.render(design), "doc/sizing.md is stale: run python3 -m ctank.sizing"
+    assert sizing.FIXTURE.read_text() == sizing.fixture(design), "ctank/fit_tt.json is stale: run python3 -m ctank.sizing"
 

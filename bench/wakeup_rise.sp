@@ -1,0 +1,30 @@
+* wakeup_rise: power-down released 2 us after the supply rises, with PD high throughout
+* the start preset has only those 2 us to pull the tail gate from VDD to its working level
+.include ../ip/vco.sp
+.include common.sp
+
+.param trise=200n trel=2u tkick={trel+2n} tstep=1 dvref=0
+
+vsup vs 0 pwl(0 0 {trise} {vdd})
+
+vtn vtn 0 0.6
+rtn vtn vtune 10k
+vb0 b0x 0 pwl(0 0 {trise} {vdd})
+vb1 b1x 0 pwl(0 0 {trise} {vdd})
+vb2 b2x 0 0
+rb0 b0x b0 50
+rb1 b1x b1 50
+rb2 b2x b2 50
+
+* PD follows the logic supply until it is released
+vpd pdx 0 pwl(0 0 {trise} {vdd} {trel} {vdd} {trel+200p} 0)
+rpd pdx pd 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 5p 2.42u 0 1n
+wrdata wakeup_rise.txt v(outp) v(outn)
+.endc
+.end

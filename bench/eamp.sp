@@ -23,6 +23,11 @@ x4 outp outn vco_ind
 vibd ibd 0 0.6
 
 .control
+* input offset: the dc feedback holds INN where the amplifier balances
+op
+let offset_mv = (v(inn)-v(inp))*1000
+print offset_mv
+
 ac dec 40 1k 1g
 meas ac gain_db find vdb(vea) at=1k
 meas ac fc_hz when vdb(vea)=0

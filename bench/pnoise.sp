@@ -8,9 +8,11 @@ vtn vtune 0 0.6
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 0
+* PDB stays high, so the varactor bias bypass is open in both states and only the tail
+* switch follows PD
 .param pdstate=1
 vpd pd 0 {vdd*pdstate}
-vpdb pdb 0 {vdd*(1-pdstate)}
+vpdb pdb 0 {vdd}
 
 x1 vdd 0 outp outn vtune vref b0 b1 b2 vea pd pdb vco_core
 x2 outp outn vco_ind

@@ -37,6 +37,10 @@ def load(path=TABLE):
     if missing:
         raise ValueError(f"[stack] in {path} lacks {', '.join(missing)}")
 
+    given = stack.get("pair_length")
+    if given is not None and (isinstance(given, bool) or not isinstance(given, (int, float))):
+        raise ValueError(f"[stack] pair_length = {given!r} is not a length in um")
+
     devices = {}
     instances = {}
     for entry in table.get("device", []):
@@ -234,10 +238,16 @@ class Design:
         terms = [vrp, vsg, self.vdsat(self.stack["amplifier_tail"], corner)]
         return terms, supply - sum(terms)
 
+    def tail_resistance(self, corner, supply):
+        """Channel resistance of the tail with its gate pulled to VSS."""
+        name = self.stack["tail"]
+        fit = self.fits.get(self.devices[name]["type"], corner)
+        return fit.on_resistance(self.length(name), supply) / self.widths[name]
+
     def stack_current(self, corner, supply, pair):
-        """Tail current at which V_GS,n + V_SG,p plus the switch drop fill the supply, the tail
-        having no V_DS left."""
-        resistance = self.resistance(self.stack["switch"], corner, supply)
+        """Current that the static stack passes with the tail fully on, where V_GS,n + V_SG,p and
+        the drops across the tail and the power switch fill the supply."""
+        resistance = self.resistance(self.stack["switch"], corner, supply) + self.tail_resistance(corner, supply)
 
         def excess(current):
             return sum(self.pair_voltages(corner, current, pair)) + current * resistance - supply
@@ -248,29 +258,24 @@ class Design:
         return optimize.brentq(excess, low, high, xtol=1e-12)
 
     def choose_pair_length(self):
-        """Verdict on every candidate pair length, and the length used.
-
-        The longest candidate that passes every rule is used. If none does, the shortest that
-        passes the stack and conductance rules is used, so that the core still starts at slow
-        with the least capacitance, and its capacitance failure stands as unmet.
-        """
+        """Verdict on every candidate pair length, the longest that passes every rule, and the
+        length used. A length set in [stack] is used as given and judged with the candidates."""
         tail = self.devices[self.stack["tail"]]["current"] * 1e-6
         needed = 2 / self.stack["tank_resistance"]
         limit = self.stack["pair_capacitance"] * 1e-12
         least = self.stack["slow_current"] * 1e-6
         slow = self.corners["slow"]
+        given = self.stack.get("pair_length")
         rows = []
-        for length in sorted(self.stack["pair_lengths"]):
+        for length in sorted(set(self.stack["pair_lengths"]) | ({given} if given is not None else set())):
             pair = self.pair(length)
             capacitance = sum(self.fits.cox[self.devices[self.stack[key]]["type"]] * width * chosen
                               for key, (width, chosen) in zip(("pair_nmos", "pair_pmos"), pair)) * 1e-12
             passed = self.stack_current("slow", slow.supply, pair)
             current = min(passed, tail)
-            conductance = 0.0
-            if current > 0:
-                gm = [self.operating_point(self.stack[key], "slow", current / 2, width, chosen)[1] * current / 2
-                      for key, (width, chosen) in zip(("pair_nmos", "pair_pmos"), pair)]
-                conductance = sum(gm) / 2
+            gm = [self.operating_point(self.stack[key], "slow", current / 2, width, chosen)[1] * current / 2
+                  for key, (width, chosen) in zip(("pair_nmos", "pair_pmos"), pair)]
+            conductance = sum(gm) / 2
             failed = []
             if capacitance > limit:
                 failed.append("capacitance")
@@ -281,14 +286,14 @@ class Design:
             rows.append(dict(length=length, widths=[width for width, _ in pair], capacitance=capacitance,
                              current=passed, conductance=conductance, failed=failed))
         passing = [row["length"] for row in rows if not row["failed"]]
-        if passing:
-            return rows, max(passing)
-        starting = [row["length"] for row in rows if not set(row["failed"]) & {"stack", "conductance"}]
-        if not starting:
-            raise ValueError("no pair length starts the core at slow: "
-                             + ", ".join(f"L = {row['length']:g} um fails {' and '.join(row['failed'])}"
-                                         for row in rows))
-        return rows, min(starting)
+        self.rule_length = max(passing) if passing else None
+        if given is not None:
+            return rows, float(given)
+        if self.rule_length is None:
+            raise ValueError("no pair length passes every rule ("
+                             + ", ".join(f"L = {row['length']:g} um {verdict(row)}" for row in rows)
+                             + "), so pair_length must be set in [stack]")
+        return rows, self.rule_length
 
 
 def corner_rows(design):
@@ -297,11 +302,12 @@ def corner_rows(design):
     return rows
 
 
+def listing(names):
+    return f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else names[0]
+
+
 def verdict(row):
-    failed = row["failed"]
-    if not failed:
-        return "passes"
-    return "fails " + (f"{', '.join(failed[:-1])} and {failed[-1]}" if len(failed) > 1 else failed[0])
+    return f"fails {listing(row['failed'])}" if row["failed"] else "passes"
 
 
 def label(device):
@@ -320,7 +326,9 @@ def render(design):
         "and its width follows at the typical corner from W = L·I_D/(i_d·I_SH), rounded to 0.01 um. "
         "At the other corners the sized device keeps its current, so its inversion level moves "
         "with I_SH. The drain current is the device's working current at the typical corner, and a "
-        "mirror output takes the current of its ratio.",
+        "mirror output takes the current of its ratio. The tail and the pair take the running "
+        "average of their current in oscillation, and devices that conduct only in power-down take "
+        "their power-down current.",
         "",
         "Switches, pull-downs and logic are sized for an on-resistance instead, from the channel "
         f"resistance that the kit's models give at V_DS = {kit.TRIODE_DRAIN * 1e3:g} mV, because the "
@@ -382,8 +390,8 @@ def render(design):
                      f"{entry.fingers} | " + " | ".join(f"{value:.4g}" for value in entry.junctions) + " |")
 
     lines += ["", "## Corners", "",
-              "Each device sized for a current at its own drain current. The corners are tt (27 C), "
-              "slow (ss, −40 C) and fast (ff, 85 C).", "",
+              "Every device that is sized for a current is shown at that current. The corners are tt "
+              "(27 C), slow (ss, −40 C) and fast (ff, 85 C).", "",
               "| Block | Instances | " + " | ".join(f"i_d {corner.name}" for corner in kit.CORNERS) + " | "
               + " | ".join(f"gm/ID {corner.name}" for corner in kit.CORNERS) + " | "
               + " | ".join(f"V_GS {corner.name}" for corner in kit.CORNERS) + " |",
@@ -409,7 +417,7 @@ def render(design):
     for text, corner, supply in corner_rows(design):
         terms, margin = design.core_stack(corner, supply)
         lines.append(f"| {text} | {supply:g} | " + " | ".join(f"{term:.3f}" for term in terms)
-                     + f" | {sum(terms):.3f} | {margin * 1e3:.0f} |")
+                     + f" | {sum(terms):.3f} | {round(margin * 1e3)} |")
 
     vrp = stack["vrp"] * (1 + stack["set_point_step"])
     lines += ["",
@@ -422,7 +430,7 @@ def render(design):
     for text, corner, supply in corner_rows(design):
         terms, margin = design.amplifier_stack(corner, supply)
         lines.append(f"| {text} | {supply:g} | " + " | ".join(f"{term:.3f}" for term in terms)
-                     + f" | {sum(terms):.3f} | {margin * 1e3:.0f} |")
+                     + f" | {sum(terms):.3f} | {round(margin * 1e3)} |")
 
     needed = 2 / stack["tank_resistance"]
     chosen = [design.devices[stack[key]] for key in ("pair_nmos", "pair_pmos")
@@ -439,15 +447,14 @@ def render(design):
               "L squared. Each candidate is judged by three rules.", "",
               f"- Capacitance. Cox·W·L of one NMOS and one PMOS is at most {stack['pair_capacitance']:g} pF "
               "per side, so that the pair fits the frequency plan.",
-              "- Stack. With the tail fully on, the static stack of the NMOS pair, the PMOS pair and the "
-              f"power switch passes at least {stack['slow_current']:g} uA at slow (1.08 V).",
+              "- Stack. With the tail gate at VSS, the static stack of the NMOS pair, the PMOS pair, the "
+              f"tail and the power switch passes at least {stack['slow_current']:g} uA at slow (1.08 V). "
+              "The tail and the switch count as their channel resistance.",
               "- Conductance. At that current, or at the tail current if it is less, the negative "
               "conductance (gm_n + gm_p)/2 at slow is at least twice the tank loss of "
               f"1/{stack['tank_resistance']:g} S, that is {needed * 1e3:.2f} mS.", "",
-              "The longest candidate that passes all three is used. If none does, the shortest candidate "
-              "that passes the stack and conductance rules is used, so that the core starts at slow with "
-              "the least capacitance, and its capacitance stands as unmet. "
-              f"Cox is {fits.cox['nmos'] * 1e3:.2f} fF/um² for NMOS and {fits.cox['pmos'] * 1e3:.2f} "
+              "The longest candidate that passes all three is used, unless the device table sets "
+              f"the length. Cox is {fits.cox['nmos'] * 1e3:.2f} fF/um² for NMOS and {fits.cox['pmos'] * 1e3:.2f} "
               "fF/um² for PMOS.", "",
               "| L (um) | W_n (um) | W_p (um) | Gate capacitance per side (fF) | Stack current at slow (uA) | "
               "(gm_n + gm_p)/2 at slow (mS) | Verdict |",
@@ -457,11 +464,17 @@ def render(design):
                      f"{row['capacitance'] * 1e15:.0f} | {row['current'] * 1e6:.0f} | "
                      f"{row['conductance'] * 1e3:.2f} | {verdict(row)} |")
     used = next(row for row in design.candidates if row["length"] == design.pair_length)
-    if used["failed"]:
-        lines += ["", f"No candidate passes all three rules. L = {design.pair_length:g} um is used, and "
-                  f"its {' and '.join(used['failed'])} rule is not met."]
-    else:
+    if "pair_length" not in stack:
         lines += ["", f"L = {design.pair_length:g} um is used."]
+    elif design.rule_length is None:
+        lines += ["", f"No candidate passes all three rules, so L = {design.pair_length:g} um is set in the "
+                  "device table."]
+    else:
+        lines += ["", f"L = {design.pair_length:g} um is set in the device table, where the rules would "
+                  f"choose {design.rule_length:g} um."]
+    if "pair_length" in stack:
+        rules = "rules" if len(used["failed"]) > 1 else "rule"
+        lines[-1] += f" It fails the {listing(used['failed'])} {rules}." if used["failed"] else " It passes every rule."
 
     lines += ["", "## Model fit", "",
               f"Each type is swept at W = {kit.WIDTH:g} um in {kit.fingers(kit.WIDTH)} fingers of "
@@ -539,7 +552,8 @@ def main(arguments=None):
         return 0
     for row in design.candidates:
         print(f"pair L = {row['length']:g} um {verdict(row)}")
-    print(f"pair L = {design.pair_length:g} um is used")
+    print(f"pair L = {design.pair_length:g} um is used"
+          + (", as set in the device table" if "pair_length" in stack else ""))
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

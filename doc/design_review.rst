@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan and were checked by simulation of the blocks concerned.
+The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were checked in the tuning and wake-up testbenches. C3 concerns the sequencer, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,18 @@ The plan was read against the specification before any circuit was drawn, by rea
      - medium
      - The benches were budgeted again and their measured CPU time is recorded in the README.
      - the CPU table of the README
+   * - C1
+     - The varactor gates are biased through 4 Mohm, so their mean voltage settles in about 8 us. A run that steps VTUNE or starts from power-down judges a C–V curve shifted from the settled one, and a 1.6 us pushing run sees the gates drift by tens of millivolts.
+     - high
+     - vco_varactor ties both gates to VREF through PMOS switches in power-down and for about 140 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating. A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
+     - tuning (varactor_bias_settled) and pushing at every corner
+   * - C2
+     - A 0.3 uA preset needs about 10 us to pull a 5 pF tail gate from VDD to its working level, so PD released 2 us after the supply rises finds the tail off.
+     - medium
+     - A PMOS follower in vco_bias pulls VEA down hard while it lies above the preset level and cuts itself off as it reaches it. The preset diode and the follower's bias draw 0.125 uA each.
+     - wakeup_rise and wakeup_pulse at every corner
+   * - C3
+     - With PD low while the supply rises, the sequencer's flip-flops power up in arbitrary states, and READY can be high before the tank oscillates.
+     - high
+     - The sequencer is not built yet. Its description carries the rule that READY must be low from any power-up state, by a power-on reset of its own, and a reset test from unknown flop states.
+     - not built yet (listed in signoff/pending)

@@ -6,7 +6,7 @@
 
 .subckt vco_core VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB
 X1 VT OUTP OUTN VSS vco_pair
-X2 OUTP OUTN VTUNE VREF VSS vco_varactor
+X2 OUTP OUTN VTUNE VREF VSS VDD PDB vco_varactor
 X3 OUTP OUTN B0 B1 B2 VREF VDD VSS vco_bank
 X4 VDD VT VEA PD PDB vco_tail
 

@@ -1,10 +1,11 @@
 * rectifying peak detector and matched replica
 
 .subckt vco_det VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP
-* tap divider: 30 uA keeps the taps' source resistance near 7 kohm against four 115 fF gate networks
+* tap divider: 30 uA keeps the taps' source resistance near 7 kohm against four 115 fF gate networks.
+* the 146 mV between the taps sets the amplitude near 0.8 Vpp differential
 XR1 VREF TU VSS rppd w=1u l=36.5u b=0
-XR2 TU TL VSS rppd w=1u l=19.3u b=0
-XR3 TL FOOT VSS rppd w=1u l=58.2u b=0
+XR2 TU TL VSS rppd w=1u l=18.5u b=0
+XR3 TL FOOT VSS rppd w=1u l=59u b=0
 
 * foot switch: 200 ohm, under 1% of the divider
 XM1 FOOT PDB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

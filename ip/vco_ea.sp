@@ -2,46 +2,45 @@
 
 .subckt vco_ea VDD VSS INP INN VEA IBE PD PDB
 * bias: IBE sinks 10 uA from the pmos diode; PD pulls the pmos rail to VDD
-XM1 IBE IBE VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XM1 IBE IBE VDD VDD sg13_lv_pmos w=6.06u l=0.5u ng=2 as=2.06p ad=1.151p ps=13.48u pd=6.82u
 XM2 IBE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair: 10 uA each from its own source, degenerated to about 45 uS
-* so that the 1.5 pF miller cap gives about 5 MHz of gbw
-XM3 S1 IBE VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XM4 S2 IBE VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XR1 S1 S2 VSS rppd w=0.5u l=42u b=0
-XM5 F1 INN S1 S1 sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XM6 F2 INP S2 S2 sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* input pair: 5 uA each in weak inversion (i_d = 2), for 115 uS against the offset of the
+* sinks and the mirror, and the sources' headroom at the slow ripple trough
+XM3 S IBE VDD VDD sg13_lv_pmos w=6.06u l=0.5u ng=2 as=2.06p ad=1.151p ps=13.48u pd=6.82u
+XM5 F1 INN S S sg13_lv_pmos w=49.16u l=1u ng=10 as=10.82p ad=9.34p ps=63.39u pd=52.96u
+XM6 F2 INP S S sg13_lv_pmos w=49.16u l=1u ng=10 as=10.82p ad=9.34p ps=63.39u pd=52.96u
 
-* folding sinks, 20 uA each
-XM7 F1 VBN VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM8 F2 VBN VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9 VBN IBE VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XM10 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* folding sinks, 15 uA each; 4 um long, as their mismatch reaches the input through the pair's gm
+XM7 F1 VBN VSS VSS sg13_lv_nmos w=14.74u l=4u ng=3 as=3.538p ad=3.538p ps=21.09u pd=21.09u
+XM8 F2 VBN VSS VSS sg13_lv_nmos w=14.74u l=4u ng=3 as=3.538p ad=3.538p ps=21.09u pd=21.09u
+XM9 VBN IBE VDD VDD sg13_lv_pmos w=6.06u l=0.5u ng=2 as=2.06p ad=1.151p ps=13.48u pd=6.82u
+XM10 VBN VBN VSS VSS sg13_lv_nmos w=9.82u l=4u ng=2 as=3.339p ad=1.866p ps=21u pd=10.58u
 XM11 VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascodes; their gate diode runs at eight times their density for the sinks' headroom
+* cascodes, 10 uA; their gate diode runs at eight times their density for the sinks' headroom
 XM12 D1 VBC F1 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13 N1 VBC F2 VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM14 VBC IBE VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XM14 VBC IBE VDD VDD sg13_lv_pmos w=6.06u l=0.5u ng=2 as=2.06p ad=1.151p ps=13.48u pd=6.82u
 XM15 VBC VBC VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos mirror, so N1 and the output stage are referred to VDD
-XM16 D1 D1 VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XM17 N1 D1 VDD VDD sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XM16 D1 D1 VDD VDD sg13_lv_pmos w=12.15u l=2u ng=3 as=2.916p ad=2.916p ps=17.64u pd=17.64u
+XM17 N1 D1 VDD VDD sg13_lv_pmos w=12.15u l=2u ng=3 as=2.916p ad=2.916p ps=17.64u pd=17.64u
 
 * output stage, 50 uA. XM19 runs at half the tail density, so N1 sits just above VEA
-* when running, leaving the cascodes their headroom at slow
+* when running, leaving the cascodes their headroom at slow. XM20 is 1 um long against
+* its 4 um diode, sized for the same V_GS
 XM19 VEA N1 S19 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-XM20 VEA VBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+XM20 VEA VBN VSS VSS sg13_lv_nmos w=15.77u l=1u ng=4 as=4.179p ad=2.996p ps=25.78u pd=17.29u
 
 * power-down opens the output stage and ties N1 to VEA, so the miller cap holds the
 * running difference and VEA does not jump at release
 XM21 S19 PD VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM18 N1 PD VEA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* miller compensation with a nulling resistor near 1/gm of the output stage
-XC1 VEA NZ cap_cmim w=31.6u l=31.6u
+* miller compensation, 5 pF for about 4 MHz of gbw, with a nulling resistor
+XC1 VEA NZ cap_cmim w=57.7u l=57.7u
 XR2 NZ N1 VSS rppd w=1u l=15.4u b=0
 
 XW1 N1 VSS cparasitic c=3f

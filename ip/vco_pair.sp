@@ -1,8 +1,8 @@
 * complementary cross-coupled pair
 
 .subckt vco_pair VT OUTP OUTN VSS
-* nmos pair: l = 0.3 um for its lower V_T. the slow corner's static stack must still pass
-* 0.8 mA at 1.08 V with the tail in triode, for twice the tank loss in negative conductance.
+* nmos pair: l = 0.3 um for its lower V_T. at the slow corner the static stack passes about
+* 0.65 mA at 1.08 V with the tail in triode, 1.8 times the tank loss in negative conductance.
 * fingers of 5 um keep the psp model inside its width range
 XM1 OUTP OUTN VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 XM2 OUTN OUTP VSS VSS sg13_lv_nmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u

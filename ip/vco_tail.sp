@@ -1,7 +1,7 @@
 * pmos tail with power switch and rc-filtered gate
 
 .subckt vco_tail VDD VT VEA PD PDB
-* power switch: minimum length for the highest V_T off, 15 ohm on
+* power switch: minimum length for the highest V_T off, 20 ohm on
 XM1 VS PD VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118u pd=108u
 
 * tail: 1.1 mA, long channel for output resistance, in triode at the slow corner

@@ -1,6 +1,6 @@
 * ac-coupled inversion-mode varactors
 
-.subckt vco_varactor OUTP OUTN VTUNE VREF VSS
+.subckt vco_varactor OUTP OUTN VTUNE VREF VSS VDD PDB
 * coupling: 1.2 pF in series keeps 1.5 bank units of span through the 0.2 v swing
 XC1 OUTP GP cap_cmim w=28u l=28u
 XC2 OUTN GN cap_cmim w=28u l=28u
@@ -18,4 +18,19 @@ XR8 GN3 GN VSS rhigh w=0.5u l=367u b=0
 * varactors: 80 um2 of thin oxide, source and drain on VTUNE, body at VSS
 XM1 VTUNE GP VTUNE VSS sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
 XM2 VTUNE GN VTUNE VSS sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
+
+* bias bypass: the 4 Mohm would take about 8 us to bring the gates back to VREF after the
+* tank's common mode moves at release and as the swing builds, so the gates are tied to
+* VREF in power-down and for about 140 ns after it
+XM3 GP HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 GN HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* release delay: 200 kohm and 1 pF from PDB; a diode resets it at once when PDB falls
+XR9 PDB HD VSS rhigh w=0.5u l=73.5u b=0
+XC3 HD VSS cap_cmim w=25.8u l=25.8u
+XM5 HD HD PDB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 HN HD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM7 HN HD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM8 HB HN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM9 HB HN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends vco_varactor

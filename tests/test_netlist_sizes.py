@@ -30,16 +30,16 @@ def number(text):
 def lines(path):
     """Logical lines of a SPICE file, with continuations joined and comments dropped."""
     joined = []
-    for number_, raw in enumerate(Path(path).read_text().splitlines(), 1):
+    for line_number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         text = raw.split("$")[0].strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
             if not joined:
-                raise ValueError(f"{path}:{number_}: continuation without a line")
+                raise ValueError(f"{path}:{line_number}: continuation without a line")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:])
         else:
-            joined.append((number_, text))
+            joined.append((line_number, text))
     return joined
 
 
@@ -72,7 +72,7 @@ def devices(path):
         missing = [key for key in PARAMETERS if key not in values and key != "ng"]
         if missing:
             raise ValueError(f"{where}: {words[0]} lacks {', '.join(missing)}")
-        sizes = {"ng": (float(values.get("ng", "1")), 0.0)}
+        sizes = {"ng": (number(values.get("ng", "1"))[0], 0.0)}
         for key in PARAMETERS[:2] + PARAMETERS[3:]:
             value, rounding = number(values[key])
             scale = SCALES.get(key, 1e6)

@@ -8,27 +8,15 @@ import numpy as np
 import pytest
 
 from ctank import plot, post
+from signals import sine, uneven_time
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
-def uneven_time(stop, seed=2, points_per_cycle=(15, 30), frequency=2.45e9):
-    period = 1 / frequency
-    rng = np.random.default_rng(seed)
-    low, high = points_per_cycle
-    steps = period / rng.uniform(low, high, size=int(stop * high / period) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop - 0.1 * period / high], stop)
-
-
 def outputs(time, frequency, vpp, phase=0.3):
-    frequency = np.broadcast_to(np.asarray(frequency, dtype=float), time.shape)
-    vpp = np.broadcast_to(np.asarray(vpp, dtype=float), time.shape)
-    steps = np.diff(time) * 0.5 * (frequency[1:] + frequency[:-1])
-    cycles = np.concatenate(([0.0], np.cumsum(steps)))
-    half = 0.25 * vpp * np.sin(2 * np.pi * cycles + phase)
+    half = sine(time, frequency, 0.25 * np.asarray(vpp, dtype=float), phase)
     return {"v(outp)": 0.6 + half, "v(outn)": 0.6 - half}
 
 

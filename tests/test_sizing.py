@@ -116,13 +116,14 @@ def test_table_faults_are_rejected(tmp_path, table):
         (text.replace("[stack]", "[stacks]"), "no \\[stack\\]"),
         (text.replace('tail = "tail"', 'tail = "tails"'), "tails"),
         (text.replace("slow_current", "least_current"), "lacks slow_current"),
-        (text.replace("current = 1000.0\n", ""), "tail lacks current"),
+        (text.replace("current = 860.0\n", ""), "tail lacks current"),
         (text.replace('kind = "varactor"\ncapacitance', 'kind = "varactor"\nfarads'), "lacks capacitance"),
         (text.replace('kind = "varactor"', 'kind = "varicap"'), "unknown kind"),
         (text.replace('instances = ["XM3", "XM4"]', 'instances = ["XM1", "XM4"]'), "XM1 is in both"),
         (text.replace('type = "pmos"', 'type = "pfet"', 1), "not nmos or pmos"),
         (text.replace("fingers = 8", "fingers = 0"), "not a positive integer"),
         (text.replace('length = "pair"', "length = 0.3"), "neither pair group"),
+        (text.replace("pair_length = 0.3", 'pair_length = "0.3"'), "not a length"),
     ]
     for faulty, message in faults:
         assert faulty != text, message
@@ -135,37 +136,49 @@ def verdicts(design):
     return {row["length"]: row["failed"] for row in design.candidates}
 
 
+def ruled(stack, **changes):
+    """The stack without a hand-set pair length, with a tank and stack current that the
+    synthetic devices pass at the longer candidates."""
+    values = {key: value for key, value in stack.items() if key != "pair_length"}
+    return {**values, "tank_resistance": 400.0, "slow_current": 500.0, **changes}
+
+
 def test_pair_gets_longest_length_that_passes(table):
     stack, devices = table
-    roomy = dict(stack, pair_capacitance=2.0)
-    design = sizing.Design(synthetic_fits(), roomy, devices)
+    design = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=2.0), devices)
     assert verdicts(design) == {0.13: ["stack", "conductance"], 0.2: ["stack", "conductance"], 0.3: [], 0.5: []}
     assert design.pair_length == 0.5
+    assert "L = 0.5 um is used." in sizing.render(design)
 
-    tight = dict(stack, pair_capacitance=0.8)
-    assert sizing.Design(synthetic_fits(), tight, devices).pair_length == 0.3
+    tight = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=0.8), devices)
+    assert verdicts(tight)[0.5] == ["capacitance"]
+    assert tight.pair_length == 0.3
 
-    reverse = dict(roomy, pair_lengths=list(reversed(stack["pair_lengths"])))
+    reverse = ruled(stack, pair_capacitance=2.0, pair_lengths=list(reversed(stack["pair_lengths"])))
     assert sizing.Design(synthetic_fits(), reverse, devices).pair_length == 0.5
 
 
-def test_pair_falls_back_to_shortest_length_that_starts(table):
+def test_pair_length_set_by_hand_is_judged(table):
     stack, devices = table
-    design = sizing.Design(synthetic_fits(), dict(stack, pair_capacitance=0.45), devices)
-    assert all("capacitance" in failed for failed in verdicts(design).values())
+    design = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=0.45, pair_length=0.3), devices)
+    assert design.rule_length is None
     assert design.pair_length == 0.3
-    assert "its capacitance rule is not met" in sizing.render(design)
+    assert design.widths["pair_nmos"] == sizing.size(devices["pair_nmos"], synthetic_fits(), 0.3).width
+    assert ("No candidate passes all three rules, so L = 0.3 um is set in the device table. "
+            "It fails the capacitance rule.") in sizing.render(design)
 
-    lossy = dict(stack, pair_capacitance=2.0, tank_resistance=600.0)
-    assert verdicts(sizing.Design(synthetic_fits(), lossy, devices))[0.2] == ["stack"]
+    design = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=2.0, pair_length=0.4), devices)
+    assert 0.4 in verdicts(design)
+    assert design.pair_length == 0.4
+    assert "where the rules would choose 0.5 um. It passes every rule." in sizing.render(design)
 
 
-def test_pair_that_cannot_start_is_rejected(table):
+def test_pair_without_a_passing_length_is_rejected(table):
     stack, devices = table
-    with pytest.raises(ValueError, match="no pair length starts"):
-        sizing.Design(synthetic_fits(), dict(stack, slow_current=5000.0), devices)
-    with pytest.raises(ValueError, match="no pair length starts"):
-        sizing.Design(synthetic_fits(), dict(stack, tank_resistance=10.0), devices)
+    with pytest.raises(ValueError, match="no pair length passes every rule"):
+        sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=0.45), devices)
+    with pytest.raises(ValueError, match="no pair length passes every rule"):
+        sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=2.0, slow_current=5000.0), devices)
 
 
 def test_verdict_names_every_failed_rule():
@@ -188,7 +201,9 @@ def test_stack_current_fills_the_supply(table):
     design = sizing.Design(synthetic_fits(), stack, devices)
     pair = design.pair()
     current = design.stack_current("slow", 1.08, pair)
-    resistance = design.resistance("power_switch", "slow", 1.08)
+    resistance = design.resistance("power_switch", "slow", 1.08) + design.tail_resistance("slow", 1.08)
+    assert design.tail_resistance("slow", 1.08) == pytest.approx(
+        SHEET["pmos"] * 0.5 / 0.13 / 1.08 / SLOW_ISH / design.widths["tail"], rel=1e-3)
     assert sum(design.pair_voltages("slow", current, pair)) + current * resistance == pytest.approx(1.08)
     assert design.stack_current("slow", 1.2, pair) > current
 
@@ -203,17 +218,18 @@ def test_core_stack_known_answer(table):
     phit = acm.thermal_voltage(-40.0)
     terms, margin = design.core_stack("slow", 1.08)
 
+    tail = devices["tail"]["current"] * 1e-6
     length_n = design.pair_length
     length_p = devices["pair_pmos"]["length"]
-    level_n = 500e-6 / (ISH["nmos"] * SLOW_ISH * design.widths["pair_nmos"] / length_n)
-    level_p = 500e-6 / (ISH["pmos"] * SLOW_ISH * design.widths["pair_pmos"] / length_p)
+    level_n = tail / 2 / (ISH["nmos"] * SLOW_ISH * design.widths["pair_nmos"] / length_n)
+    level_p = tail / 2 / (ISH["pmos"] * SLOW_ISH * design.widths["pair_pmos"] / length_p)
     assert level_n == pytest.approx(devices["pair_nmos"]["inversion"] / SLOW_ISH, rel=0.01)
     assert terms[0] == pytest.approx(acm.vgs(level_n, 1.25, VT0["nmos"][kit.LENGTHS.index(length_n)] + SLOW_SHIFT, phit))
     assert terms[1] == pytest.approx(acm.vgs(level_p, 1.25, VT0["pmos"][kit.LENGTHS.index(length_p)] + SLOW_SHIFT, phit))
-    tail = devices["tail"]["inversion"] / SLOW_ISH
-    assert terms[2] == pytest.approx(phit * (np.sqrt(1 + tail) + 3), rel=0.01)
+    level = devices["tail"]["inversion"] / SLOW_ISH
+    assert terms[2] == pytest.approx(phit * (np.sqrt(1 + level) + 3), rel=0.01)
     switch = devices["power_switch"]["resistance"]
-    assert terms[3] == pytest.approx(1000e-6 * switch / SLOW_ISH * 1.2 / 1.08, rel=0.01)
+    assert terms[3] == pytest.approx(tail * switch / SLOW_ISH * 1.2 / 1.08, rel=0.01)
     assert margin == pytest.approx(1.08 - sum(terms))
 
 

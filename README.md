@@ -1,0 +1,61 @@
+# copper-tank
+
+copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, for the local oscillator of a 2.4 GHz ISM transceiver. A complementary cross-coupled sg13_lv pair drives a tank made of a 2.0 nH inductor, AC-coupled inversion-mode MOS varactors and a 3-bit switched MIM bank. An amplitude loop holds the differential swing at 0.8 Vpp without trim: a rectifying peak detector and a matched replica feed a two-stage Miller error amplifier, which sets the current of a PMOS tail through an RC filter. The macro runs from a 1.08 to 1.32 V supply shared with digital logic and powers down on PD.
+
+Every transistor is sized from one inversion-level model, the unified current-based model of Galup-Montoro and Schneider ("Resizing Rules for the Reuse of MOS Analog Designs", section "MOSFET model"), fitted to sg13_lv at each corner by `ctank`. The amplitude set point is a resistor ratio times VREF, compared through a replica detector with the same input network, so the tank common mode, V_GS and most of the temperature drift cancel.
+
+```
+      VDD ──┬─ PD switch ─ vco_tail ◄─ RC ◄─ VEA ◄─ vco_ea ◄─┬─ VPK ─┐
+            │                 │ VT          ▲                 └─ VRP ─┤
+            │             vco_pair          └ start preset            │
+   OUTP ◄───┼──────┬──────────┴──────────┬───► OUTN              vco_det ◄─ VREF
+            │   vco_ind               vco_varactor ◄─ VTUNE, VREF    ▲
+            │      └──── vco_bank ◄─ B[2:0]                          │
+            └─ vco_bias ◄─ IREF, PD ──► IBD, IBE, PDB, preset     OUTP, OUTN
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | shared with digital logic, through the package |
+| OUTP, OUTN | output | tank | differential output, loaded by the next stage (50 fF each in the testbenches) |
+| VTUNE | input | 0.2 to 1.0 V | fine tuning; frequency rises with VTUNE |
+| B2, B1, B0 | input | CMOS, static | bank code; each step adds one unit, so frequency falls with the code |
+| PD | input | CMOS | power-down, active high |
+| IREF | input | 10 uA sunk | reference current, present in power-down too |
+| VREF | input | 0.90 V | reference voltage; sets the amplitude and the varactor bias |
+
+The sequencer ports CLK and READY are not built yet.
+
+## Use
+
+Two commands do all set-up on a fresh machine. The first runs the main job, the osc testbench at the typical corner, and writes doc/osc_tt.png (frequency, amplitude and supply current against time). The second runs the tests: pytest, then `signoff run` on every configuration in signoff/.
+
+```
+make osc
+make test
+```
+
+Both build a Python virtual environment in build/venv from the system's `/usr/bin/python3` and install numpy, scipy, pytest and matplotlib from PyPI into it. They need ngspice with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the CI script prints.
+
+`make sizing` regenerates doc/sizing.md, the sizing table, from ctank/devices.toml.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| ip/ | one SPICE subcircuit per block; vco.sp is the top level |
+| bench/ | ngspice testbenches, one per figure group of the specification |
+| ctank/ | sizing tool (ACM fit and sizing), waveform measurements, Leeson estimate, plot |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | sizing table, design review, notes on design failures, plots |
+| tests/ | pytest; tests/cases holds inputs that the project writes |
+
+## CPU time
+
+CPU_TABLE

@@ -16,8 +16,8 @@ lfb fb inn 1g
 cin inn ac 1
 vac ac 0 dc 0 ac 1
 
-x1 vdd 0 inp inn vea ibe pd pdb vco_ea
-x2 vdd 0 iref pd pdb ibd ibe vea vco_bias
+x1 vdd 0 inp inn vea ibe pd pdb ipe vco_ea
+x2 vdd 0 iref pd pdb ibd ibe vea ipe vco_bias
 x3 vdd 0 outp outn vtune vref b b b vea pd pdb vco_core
 x4 outp outn vco_ind
 vibd ibd 0 0.6

@@ -15,7 +15,7 @@ The plan was read against the specification before any circuit was drawn, by rea
    * - R1
      - With VEA parked at VDD in power-down, the error amplifier had to slew about 0.5 V at 2 V/us before the tail conducted, so wake-up took 360 to 600 ns.
      - high
-     - A start preset in vco_bias holds VEA, and so the tail gate, near the working V_SG in power-down. A series power switch opens the tail instead. In power-down the amplifier's second stage is opened and its miller capacitor holds the running voltage, so VEA does not jump at release.
+     - A start preset in vco_bias holds VEA, and so the tail gate, near the working V_SG in power-down. A series power switch opens the tail instead. In power-down the amplifier's output stage is opened and its first-stage output is held at its running level by a diode at the output device's density, so the Miller capacitor keeps VEA where the preset put it at release.
      - wakeup at every corner, pd at fast
    * - R2
      - Loop poles placed against a 6 MHz crossover left 37 to 50 degrees of phase margin at the cold corners.

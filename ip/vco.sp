@@ -9,8 +9,8 @@
 X1 VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB vco_core
 X2 OUTP OUTN vco_ind
 X3 VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP vco_det
-X4 VDD VSS VPK VRP VEA IBE PD PDB vco_ea
-X5 VDD VSS IREF PD PDB IBD IBE VEA vco_bias
+X4 VDD VSS VPK VRP VEA IBE PD PDB IPE vco_ea
+X5 VDD VSS IREF PD PDB IBD IBE VEA IPE vco_bias
 
 * supply decoupling against the package inductance
 XC1 VDD VSS cap_cmim w=82u l=82u

@@ -1,6 +1,6 @@
 * two-stage miller error amplifier, VEA rises with INP - INN
 
-.subckt vco_ea VDD VSS INP INN VEA IBE PD PDB
+.subckt vco_ea VDD VSS INP INN VEA IBE PD PDB IPE
 * bias: IBE sinks 10 uA from the pmos diode; PD pulls the pmos rail to VDD
 XM1 IBE IBE VDD VDD sg13_lv_pmos w=6.06u l=0.5u ng=2 as=2.06p ad=1.151p ps=13.48u pd=6.82u
 XM2 IBE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -34,13 +34,16 @@ XM17 N1 D1 VDD VDD sg13_lv_pmos w=12.15u l=2u ng=3 as=2.916p ad=2.916p ps=17.64u
 XM19 VEA N1 S19 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XM20 VEA VBN VSS VSS sg13_lv_nmos w=15.77u l=1u ng=4 as=4.179p ad=2.996p ps=25.78u pd=17.29u
 
-* power-down opens the output stage and ties N1 to VEA, so the miller cap holds the
-* running difference and VEA does not jump at release
+* power-down opens the output stage and holds N1 at its running level: a diode at the
+* density of XM19, fed 0.125 uA from vco_bias through IPE. the miller cap then holds the
+* running difference from VEA, so VEA does not jump at release
 XM21 S19 PD VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM18 N1 PD VEA VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM18 N1 PD IPE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM22 IPE IPE VDD VDD sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* miller compensation, 5 pF for about 4 MHz of gbw, with a nulling resistor
-XC1 VEA NZ cap_cmim w=57.7u l=57.7u
+* miller compensation, 2 pF for about 9 MHz of gbw, with a nulling resistor. the detector
+* passes only about half a volt of VPK per volt of VEA, so the loop crosses near 4 MHz
+XC1 VEA NZ cap_cmim w=36.5u l=36.5u
 XR2 NZ N1 VSS rppd w=1u l=15.4u b=0
 
 XW1 N1 VSS cparasitic c=3f

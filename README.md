@@ -32,6 +32,23 @@ RESULTS_TABLE
 
 The sequencer ports CLK and READY are not built yet.
 
+## Blocks
+
+| Block | Ports | Content |
+|---|---|---|
+| vco_pair | VT OUTP OUTN VSS | NMOS pair 80/0.3 um and PMOS pair 160/0.2 um, the PMOS in an n-well tied to VT |
+| vco_varactor | OUTP OUTN VTUNE VREF VSS VDD PDB | two NMOS varactors coupled through 1.2 pF, biased from VREF through 4 Mohm of rhigh, with a bypass that ties the gates to VREF in power-down and for about 140 ns after release |
+| vco_bank | OUTP OUTN B0 B1 B2 VREF VDD VSS | 1, 2 and 4 units of two 200 fF MIM capacitors and an NMOS switch, off-state plates biased from VREF, code buffers |
+| vco_tail | VDD VT VEA PD PDB | PMOS tail 100/0.5 um behind a PMOS power switch, gate filter of 1.5 kohm and 1.5 pF to VDD |
+| vco_core | VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB | pair, varactors, bank, tail, 1.19 pF of fixed MIM across the tank and VTUNE decoupling |
+| vco_ind | OUTP OUTN | 2.0 nH with 2.56 ohm in series (Q = 12 at 2.44 GHz), a lumped model since the kit has none |
+| vco_det | VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP | rectifying follower pair and replica at 8/3 of its density, tap divider on VREF |
+| vco_ea | VDD VSS INP INN VEA IBE PD PDB IPE | folded first stage with a weak-inversion PMOS pair, PMOS output stage, 5 pF Miller capacitor |
+| vco_bias | VDD VSS IREF PD PDB IBD IBE VEA IPE | reference diode and mirrors, PD inverter, start preset of VEA with its boost follower, preset current for the amplifier's N1 |
+| vco | VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF | the blocks above and 10 pF of supply decoupling |
+
+The plan gave vco_varactor, vco_ea and vco_bias fewer ports. VDD and PDB on vco_varactor time the bias bypass, VEA on vco_bias carries the start preset, and IPE carries the power-down preset of the amplifier's N1 node.
+
 ## Use
 
 Two commands do all set-up on a fresh machine. The first runs the main job, the osc testbench at the typical corner, and writes doc/osc_tt.png (frequency, amplitude and supply current against time). The second runs the tests: pytest, then `signoff run` on every configuration in signoff/.

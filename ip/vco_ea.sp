@@ -34,8 +34,8 @@ XM17 N1 D1 VDD VDD sg13_lv_pmos w=12.15u l=2u ng=3 as=2.916p ad=2.916p ps=17.64u
 XM19 VEA N1 S19 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XM20 VEA VBN VSS VSS sg13_lv_nmos w=15.77u l=1u ng=4 as=4.179p ad=2.996p ps=25.78u pd=17.29u
 
-* power-down opens the output stage and holds N1 at its running level: a diode at the
-* density of XM19, fed 0.125 uA from vco_bias through IPE. the miller cap then holds the
+* power-down opens the output stage and holds N1 near its running level: a diode at the
+* density of XM19, fed 0.125 uA from vco_bias through IPE. the miller cap holds the
 * running difference from VEA, so VEA does not jump at release
 XM21 S19 PD VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM18 N1 PD IPE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

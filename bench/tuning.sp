@@ -30,11 +30,11 @@ save v(outp) v(outn) v(x1.x1.x2.gp) v(x1.x1.x2.gn)
 foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam point=$run
   reset
-  tran 5p 230n
+  tran 5p 260n
   set record = "tuning_{$run}.txt"
   wrdata $record v(outp) v(outn)
   let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2
-  meas tran vgate_mean avg vgate from=210n to=230n
+  meas tran vgate_mean avg vgate from=240n to=260n
   let offset = abs(vgate_mean - 0.9)
   if offset > $worst
     set worst = "$&offset"

@@ -21,13 +21,20 @@ XM2 VTUNE GN VTUNE VSS sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u 
 
 * bias bypass: the 4 Mohm would take about 8 us to bring the gates back to VREF after the
 * tank's common mode moves at release and as the swing builds, so the gates are tied to
-* VREF in power-down and for about 140 ns after it
-XM3 GP HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 GN HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VREF in power-down and for about 180 ns after it
+XM3 BP HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 BN HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* release delay: 200 kohm and 1 pF from PDB; a diode resets it at once when PDB falls
-XR9 PDB HD VSS rhigh w=0.5u l=73.5u b=0
-XC3 HD VSS cap_cmim w=25.8u l=25.8u
+* 20 kohm keeps the gates' swing off the switches, whose nonlinear on-resistance would
+* otherwise rectify it and leave the mean gate voltage below VREF
+XR10 GP BP VSS rhigh w=0.5u l=7.35u b=0
+XR11 GN BN VSS rhigh w=0.5u l=7.35u b=0
+
+* release delay: 130 kohm of rppd, for its small temperature coefficient, and 2 pF from PDB
+* put the release near 180 ns at tt, after the amplitude has settled at every corner.
+* a diode resets the delay at once when PDB falls
+XR9 PDB HD VSS rppd w=0.5u l=250u b=0
+XC3 HD VSS cap_cmim w=36.5u l=36.5u
 XM5 HD HD PDB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM6 HN HD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM7 HN HD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -80,12 +80,12 @@ The plan was read against the specification before any circuit was drawn, by rea
    * - C1
      - The varactor gates are biased through 4 Mohm, so their mean voltage settles in about 8 us. A run that steps VTUNE or starts from power-down judges a C–V curve shifted from the settled one, and a 1.6 us pushing run sees the gates drift by tens of millivolts.
      - high
-     - vco_varactor ties both gates to VREF through PMOS switches in power-down and for about 140 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating. A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
+     - vco_varactor ties both gates to VREF through PMOS switches and 20 kohm in power-down and for about 180 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating, which is still up to 16 mV at slow and fast against the project's own 10 mV row. A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
      - tuning (varactor_bias_settled) and pushing at every corner
    * - C2
      - A 0.3 uA preset needs about 10 us to pull a 5 pF tail gate from VDD to its working level, so PD released 2 us after the supply rises finds the tail off.
      - medium
-     - A PMOS follower in vco_bias pulls VEA down hard while it lies above the preset level and cuts itself off as it reaches it. The preset diode and the follower's bias draw 0.125 uA each.
+     - A PMOS follower in vco_bias pulls VEA down hard while it lies above the preset level and cuts itself off as it reaches it. The preset diode and the follower's bias draw 0.125 uA each. At tt and fast the core then starts 58 and 90 ns after a release 2 us past the supply rise. At slow VEA is still about 40 mV above its preset after 2 us and the core does not start, which stays open.
      - wakeup_rise and wakeup_pulse at every corner
    * - C3
      - With PD low while the supply rises, the sequencer's flip-flops power up in arbitrary states, and READY can be high before the tank oscillates.

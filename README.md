@@ -1,6 +1,6 @@
 # copper-tank
 
-copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, for the local oscillator of a 2.4 GHz ISM transceiver. A complementary cross-coupled sg13_lv pair drives a tank made of a 2.0 nH inductor, AC-coupled inversion-mode MOS varactors and a 3-bit switched MIM bank. An amplitude loop holds the differential swing at 0.8 Vpp without trim: a rectifying peak detector and a matched replica feed a two-stage Miller error amplifier, which sets the current of a PMOS tail through an RC filter. The macro runs from a 1.08 to 1.32 V supply shared with digital logic and powers down on PD.
+copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, for the local oscillator of a 2.4 GHz ISM transceiver. A complementary cross-coupled sg13_lv pair drives a tank made of a 2.0 nH inductor, AC-coupled inversion-mode MOS varactors and a 3-bit switched MIM bank. An amplitude loop holds the differential swing at 0.8 Vpp without trim. A rectifying peak detector and a matched replica feed a two-stage Miller error amplifier, which sets the current of a PMOS tail through an RC filter. The macro runs from a 1.08 to 1.32 V supply shared with digital logic and powers down on PD.
 
 Every transistor is sized from one inversion-level model, the unified current-based model of Galup-Montoro and Schneider ("Resizing Rules for the Reuse of MOS Analog Designs", section "MOSFET model"), fitted to sg13_lv at each corner by `ctank`. The amplitude set point is a resistor ratio times VREF, compared through a replica detector with the same input network, so the tank common mode, V_GS and most of the temperature drift cancel.
 
@@ -30,7 +30,7 @@ RESULTS_TABLE
 | IREF | input | 10 uA sunk | reference current, present in power-down too |
 | VREF | input | 0.90 V | reference voltage; sets the amplitude and the varactor bias |
 
-The sequencer ports CLK and READY are not built yet.
+CLK and READY belong to the wake-up sequencer, which is not built yet.
 
 ## Blocks
 

@@ -17,7 +17,8 @@ $(VENV)/stamp: requirements.txt
 # main job: the whole macro at typical, with a plot of frequency, amplitude and current
 osc: $(VENV)/stamp
 	signoff sim signoff/vco.toml osc --corner tt --samples 0
-	python -m ctank.plot build/signoff/vco.sim.osc/spec/osc/tt/osc.txt doc/osc_tt.png
+	python -m ctank.plot build/signoff/vco.sim.osc/spec/osc/tt/osc.txt doc/osc_tt.png \
+		"osc bench at tt, schematic: PD released at 20 ns"
 
 test: pytest signoff
 

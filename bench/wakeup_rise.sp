@@ -20,6 +20,15 @@ rb2 b2x b2 50
 vpd pdx 0 pwl(0 0 {trise} {vdd} {trel} {vdd} {trel+200p} 0)
 rpd pdx pd 50
 
+* step pilot: an ideal van der Pol oscillator at 4.7 GHz, on its own nodes and not connected
+* to the macro, started by a current pulse at release. its truncation error holds ngspice's
+* time step under about 10 ps from release on, so that the 1 mV kick and the start are
+* resolved, while the 2 us of power-down before it run at the 1 ns maximum step
+lpil pil 0 1.15n
+cpil pil 0 1p
+bpil pil 0 i=-2m*v(pil)+2m*v(pil)*v(pil)*v(pil)/3
+ipil 0 pil pwl(0 0 {trel} 0 {trel+20p} 50m {trel+40p} 0)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,6 +14,7 @@ from ctank.measure import MeasureError  # noqa: E402
 from ctank.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CYCLES_PER_POINT = 4
+START_VPP = 0.05
 POINTS = 800
 SIZE_LIMIT = 100_000
 
@@ -34,24 +35,28 @@ def traces(wave):
     if len(crossings) < CYCLES_PER_POINT + 1:
         raise MeasureError(f"{wave.path}: fewer than {CYCLES_PER_POINT} whole cycles")
 
-    # frequency over a few cycles
+    # frequency and supply current over groups of a few cycles
     groups = crossings[::CYCLES_PER_POINT]
     frequency = CYCLES_PER_POINT / np.diff(groups)
-    frequency_time = 0.5 * (groups[1:] + groups[:-1])
+    group_time = 0.5 * (groups[1:] + groups[:-1])
+    charge = measure.integral_at(time, wave["i(vsense)"], groups)
+    current = np.diff(charge) / np.diff(groups)
 
-    # envelope and current per cycle
+    # envelope per cycle; before the start the zero crossings are solver noise, so
+    # frequency is shown only where the swing is above START_VPP
     envelope_time, vpp = measure.cycle_envelope(time, differential)
-    charge = measure.integral_at(time, wave["i(vsense)"], crossings)
-    current = np.diff(charge) / np.diff(crossings)
+    running = np.interp(group_time, envelope_time, vpp) >= START_VPP
+    if not running.any():
+        raise MeasureError(f"{wave.path}: the differential swing never reaches {START_VPP:g} V")
 
     return {
-        "frequency": (frequency_time, frequency),
+        "frequency": (group_time[running], frequency[running]),
         "vpp": (envelope_time, vpp),
-        "current": (envelope_time, current),
+        "current": (group_time, current),
     }
 
 
-def plot(source, target):
+def plot(source, target, title=None):
     wave = read_wrdata(source, ["v(outp)", "v(outn)", "i(vsense)"])
     curves = traces(wave)
 
@@ -76,7 +81,7 @@ def plot(source, target):
             axis.set_ylim(middle - 1.1 * half, middle + 1.1 * half)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time (ns)")
-    axes[0].set_title(Path(source).name)
+    axes[0].set_title(title or Path(source).name)
     figure.tight_layout()
 
     # a palette image keeps a ragged trace well under the size limit
@@ -93,8 +98,8 @@ def plot(source, target):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m ctank.plot osc.txt out.png", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m ctank.plot osc.txt out.png [title]", file=sys.stderr)
         return 2
     try:
         plot(*argv)

@@ -20,16 +20,18 @@ XM9 N9 IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10 IBE PDB N9 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start preset, on only in power-down. a small diode copy of the tail at twice its density
-* holds VEA, and so the tail gate, a little beyond the working V_SG with 0.125 uA, since
-* the tail runs in triode at the slow corner where the copy does not
-XM11 VEA VEA VDD VDD sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM12 N12 IREF VSS VSS sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* holds VEA, and so the tail gate, a little beyond the working V_SG, since the tail runs in
+* triode at the slow corner where the copy does not. 1/20 of IREF (0.5 uA) so that the gate
+* and its filter settle within 2 us of a supply rise at slow, where the boost stops short
+XM11 VEA VEA VDD VDD sg13_lv_pmos w=0.6u l=12u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM12 N12 IREF VSS VSS sg13_lv_nmos w=1.2u l=12u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XM13 VEA PD N12 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost: a pmos follower pulls VEA down hard while it sits above the preset, as after a
 * supply rise in power-down, and cuts itself off as VEA reaches it. its gate comes
-* from a second copy of the preset diode over a copy of the follower, both followers wide
-* and in weak inversion so that the copy stack still fits in 1.08 V at the slow corner
+* from a second copy of the preset diode, at 0.125 uA and the same density, over a copy
+* of the follower, both followers wide and in weak inversion so that the copy stack
+* still fits in 1.08 V at the slow corner
 XM14 X14 X14 VDD VDD sg13_lv_pmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XM15 Y15 Y15 X14 X14 sg13_lv_pmos w=9.78u l=0.5u ng=2 as=3.325p ad=1.858p ps=20.92u pd=10.54u
 XM16 N16 IREF VSS VSS sg13_lv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u

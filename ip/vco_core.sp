@@ -16,6 +16,11 @@ XC1 OUTP OUTN cap_cmim w=28.2u l=28.2u
 * VTUNE decoupling against the varactors' common-mode current at 2 f0
 XC2 VTUNE VSS cap_cmim w=20u l=20u
 
+* tail node decoupling: 2 pF holds VT at 2 f0 whatever the tail's region. at slow and 1.08 V the
+* tail runs in triode and loads VT, at 1.20 V it does not, and that change of the pair's
+* harmonic content moved the frequency by 3 MHz (26 MHz/V); with the cap, 0.2 MHz
+XC3 VT VSS cap_cmim w=36.5u l=36.5u
+
 * wire loads: tank rails about 150 um on Metal5 each, tail drain and gate about 50 um
 XW1 OUTP VSS cparasitic c=30f
 XW2 OUTN VSS cparasitic c=30f

@@ -41,10 +41,12 @@ XM21 S19 PD VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XM18 N1 PD IPE VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM22 IPE IPE VDD VDD sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* miller compensation, 2 pF for about 9 MHz of gbw, with a nulling resistor. the detector
-* passes only about half a volt of VPK per volt of VEA, so the loop crosses near 4 MHz
+* miller compensation, 2 pF for about 9 MHz of gbw. the detector passes only about half a
+* volt of VPK per volt of VEA, so the loop crosses near 4 MHz at tt; at slow the tail sits near
+* threshold, its gm/ID nearly doubles the loop gain and the crossover. the 8 kohm nulling
+* resistor puts a zero near 11 MHz whose phase lead holds the set-point step's overshoot there
 XC1 VEA NZ cap_cmim w=36.5u l=36.5u
-XR2 NZ N1 VSS rppd w=1u l=15.4u b=0
+XR2 NZ N1 VSS rppd w=1u l=30.8u b=0
 
 XW1 N1 VSS cparasitic c=3f
 XW2 VEA VSS cparasitic c=5f

@@ -22,13 +22,16 @@ XM2 VTUNE GN VTUNE VSS sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u 
 * bias bypass: the 4 Mohm would take about 8 us to bring the gates back to VREF after the
 * tank's common mode moves at release and as the swing builds, so the gates are tied to
 * VREF in power-down and for about 180 ns after it
-XM3 BP HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 BN HB VREF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4 um in two fingers (about 0.8 kohm on) with the series 5 kohm below: the gate node,
+* about 1.8 pF, then follows VREF within roughly 10 ns, so the common-mode step at
+* release has decayed before the switches open even at slow
+XM3 BP HB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM4 BN HB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* 20 kohm keeps the gates' swing off the switches, whose nonlinear on-resistance would
-* otherwise rectify it and leave the mean gate voltage below VREF
-XR10 GP BP VSS rhigh w=0.5u l=7.35u b=0
-XR11 GN BN VSS rhigh w=0.5u l=7.35u b=0
+* 5 kohm keeps most of the gates' swing off the switches, whose nonlinear on-resistance
+* would otherwise rectify it and leave the mean gate voltage below VREF
+XR10 GP BP VSS rhigh w=0.5u l=1.84u b=0
+XR11 GN BN VSS rhigh w=0.5u l=1.84u b=0
 
 * release delay: 130 kohm of rppd, for its small temperature coefficient, and 2 pF from PDB
 * put the release near 180 ns at tt, after the amplitude has settled at every corner.

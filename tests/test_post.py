@@ -389,6 +389,30 @@ def test_plot_failures(tmp_path, capsys):
     assert not (tmp_path / "osc.png").exists()
 
 
+def test_plot_shows_frequency_only_once_running(tmp_path):
+    time = uneven_time(40 * NS)
+    columns = outputs(time, 2.45e9, np.where(time < 20 * NS, 0.01, 0.8))
+    columns["i(vsense)"] = np.full(time.size, 1.0e-3)
+    write_wrdata(tmp_path / "osc.txt", time, columns)
+    curves = plot.traces(post.read_wrdata(tmp_path / "osc.txt", ["i(vsense)"]))
+    times, frequency = curves["frequency"]
+    assert times.min() > 19 * NS
+    # the group across the amplitude step has a distorted crossing
+    assert frequency[times > 22 * NS] == pytest.approx(2.45e9, rel=1e-4)
+    times, current = curves["current"]
+    assert times.min() < 5 * NS
+    assert current == pytest.approx(1.0e-3, rel=1e-3)
+
+
+def test_plot_refuses_a_record_that_never_starts(tmp_path):
+    time = uneven_time(40 * NS)
+    columns = outputs(time, 2.45e9, np.full(time.size, 0.01))
+    columns["i(vsense)"] = np.full(time.size, 1.0e-3)
+    write_wrdata(tmp_path / "osc.txt", time, columns)
+    assert plot.main([str(tmp_path / "osc.txt"), str(tmp_path / "osc.png")]) != 0
+    assert not (tmp_path / "osc.png").exists()
+
+
 # pnoise
 
 def write_sweep(path, frequency, name, values):

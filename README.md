@@ -37,13 +37,13 @@ CLK and READY belong to the wake-up sequencer, which is not built yet.
 | Block | Ports | Content |
 |---|---|---|
 | vco_pair | VT OUTP OUTN VSS | NMOS pair 80/0.3 um and PMOS pair 160/0.2 um, the PMOS in an n-well tied to VT |
-| vco_varactor | OUTP OUTN VTUNE VREF VSS VDD PDB | two NMOS varactors coupled through 1.2 pF, biased from VREF through 4 Mohm of rhigh, with a bypass that ties the gates to VREF in power-down and for about 140 ns after release |
+| vco_varactor | OUTP OUTN VTUNE VREF VSS VDD PDB | two NMOS varactors coupled through 1.2 pF, biased from VREF through 4 Mohm of rhigh, with a bypass (4 um PMOS switches and 5 kohm) that ties the gates to VREF in power-down and for about 180 ns after release at tt |
 | vco_bank | OUTP OUTN B0 B1 B2 VREF VDD VSS | 1, 2 and 4 units of two 200 fF MIM capacitors and an NMOS switch, off-state plates biased from VREF, code buffers |
 | vco_tail | VDD VT VEA PD PDB | PMOS tail 100/0.5 um behind a PMOS power switch, gate filter of 1.5 kohm and 1.5 pF to VDD |
-| vco_core | VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB | pair, varactors, bank, tail, 1.19 pF of fixed MIM across the tank and VTUNE decoupling |
+| vco_core | VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB | pair, varactors, bank, tail, 1.19 pF of fixed MIM across the tank, 2 pF from the tail node VT to VSS, and VTUNE decoupling |
 | vco_ind | OUTP OUTN | 2.0 nH with 2.56 ohm in series (Q = 12 at 2.44 GHz), a lumped model since the kit has none |
 | vco_det | VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP | rectifying follower pair and replica at 8/3 of its density, tap divider on VREF |
-| vco_ea | VDD VSS INP INN VEA IBE PD PDB IPE | folded first stage with a weak-inversion PMOS pair, PMOS output stage, 5 pF Miller capacitor |
+| vco_ea | VDD VSS INP INN VEA IBE PD PDB IPE | folded first stage with a weak-inversion PMOS pair, PMOS output stage, 2 pF Miller capacitor with an 8 kohm nulling resistor |
 | vco_bias | VDD VSS IREF PD PDB IBD IBE VEA IPE | reference diode and mirrors, PD inverter, start preset of VEA with its boost follower, preset current for the amplifier's N1 |
 | vco | VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF | the blocks above and 10 pF of supply decoupling |
 

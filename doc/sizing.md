@@ -19,8 +19,10 @@ Values are at the typical corner.
 | vco_tail | XM2 | pmos | 860 | 83.5 | 0.5 | 99.91 | 20 | 6.1 | 0.689 |
 | vco_bias | XM3 XM4 XM9 | nmos | 10 | 25.2 | 2 | 4.00 | 1 | 10.4 | 0.376 |
 | vco_bias | XM6 XM8 | pmos | 10 | 33.2 | 2 | 12.00 | 3 | 9.3 | 0.540 |
-| vco_bias | XM11 XM14 | pmos | 0.125 | 204 | 12 | 0.15 | 1 | 4.2 | 0.832 |
-| vco_bias | XM12 XM16 XM20 | nmos | 0.125 | 24.2 | 12 | 0.30 | 1 | 10.6 | 0.343 |
+| vco_bias | XM11 | pmos | 0.5 | 204 | 12 | 0.60 | 1 | 4.2 | 0.832 |
+| vco_bias | XM12 | nmos | 0.5 | 24.2 | 12 | 1.20 | 1 | 10.6 | 0.343 |
+| vco_bias | XM14 | pmos | 0.125 | 204 | 12 | 0.15 | 1 | 4.2 | 0.832 |
+| vco_bias | XM16 XM20 | nmos | 0.125 | 24.2 | 12 | 0.30 | 1 | 10.6 | 0.343 |
 | vco_bias | XM15 XM18 | pmos | 0.125 | 0.124 | 0.5 | 9.78 | 2 | 30.0 | 0.267 |
 | vco_det | XM2 XM3 | nmos | 2.5 | 1.176 | 0.5 | 5.60 | 8 | 25.1 | 0.243 |
 | vco_det | XM4 XM5 | nmos | 2.5 | 3.14 | 0.5 | 2.10 | 3 | 20.5 | 0.286 |
@@ -40,7 +42,7 @@ Values are at the typical corner.
 | Block | Instances | Type | Drive (V) | Target (ohm) | L (um) | W (um) | ng | R_on tt (ohm) | R_on slow (ohm) | R_on fast (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | vco_tail | XM1 | pmos | rail | 20.3 | 0.13 | 99.84 | 20 | 20.3 | 25.4 | 15.57 |
-| vco_varactor | XM3 XM4 | pmos | 0.9 | 3100 | 0.13 | 1.00 | 1 | 3103 | 3721 | 2456 |
+| vco_varactor | XM3 XM4 | pmos | 0.9 | 775 | 0.13 | 4.00 | 2 | 775.7 | 930.2 | 614 |
 | vco_varactor | XM5 | nmos | rail | 626 | 0.13 | 1.00 | 1 | 625.8 | 723.4 | 640.6 |
 | vco_varactor | XM6 XM8 | nmos | rail | 1250 | 0.13 | 0.50 | 1 | 1252 | 1447 | 1281 |
 | vco_varactor | XM7 XM9 | pmos | rail | 2030 | 0.13 | 1.00 | 1 | 2027 | 2536 | 1554 |
@@ -78,7 +80,7 @@ Source and drain areas and perimeters of one device of each group, as the netlis
 | vco_tail | XM2 | 99.91 | 20 | 20.48 | 18.98 | 118.1 | 107.5 |
 | vco_tail | XM1 | 99.84 | 20 | 20.47 | 18.97 | 118 | 107.4 |
 | vco_varactor | XM1 XM2 | 79.89 | 16 | 16.68 | 15.18 | 96.56 | 85.97 |
-| vco_varactor | XM3 XM4 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
+| vco_varactor | XM3 XM4 | 4.00 | 2 | 1.36 | 0.76 | 9.36 | 4.76 |
 | vco_varactor | XM5 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
 | vco_varactor | XM6 XM8 | 0.50 | 1 | 0.17 | 0.17 | 1.68 | 1.68 |
 | vco_varactor | XM7 XM9 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
@@ -93,8 +95,10 @@ Source and drain areas and perimeters of one device of each group, as the netlis
 | vco_bias | XM5 XM10 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
 | vco_bias | XM6 XM8 | 12.00 | 3 | 2.88 | 2.88 | 17.44 | 17.44 |
 | vco_bias | XM7 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
-| vco_bias | XM11 XM14 | 0.15 | 1 | 0.051 | 0.051 | 0.98 | 0.98 |
-| vco_bias | XM12 XM16 XM20 | 0.30 | 1 | 0.102 | 0.102 | 1.28 | 1.28 |
+| vco_bias | XM11 | 0.60 | 1 | 0.204 | 0.204 | 1.88 | 1.88 |
+| vco_bias | XM12 | 1.20 | 1 | 0.408 | 0.408 | 3.08 | 3.08 |
+| vco_bias | XM14 | 0.15 | 1 | 0.051 | 0.051 | 0.98 | 0.98 |
+| vco_bias | XM16 XM20 | 0.30 | 1 | 0.102 | 0.102 | 1.28 | 1.28 |
 | vco_bias | XM13 XM21 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
 | vco_bias | XM15 XM18 | 9.78 | 2 | 3.325 | 1.858 | 20.92 | 10.54 |
 | vco_bias | XM17 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
@@ -131,8 +135,10 @@ Every device that is sized for a current is shown at that current. The corners a
 | vco_tail | XM2 | 83.5 | 127 | 63.7 | 6.1 | 6.8 | 5.6 | 0.689 | 0.731 | 0.629 |
 | vco_bias | XM3 XM4 XM9 | 25.2 | 31.8 | 23.4 | 10.4 | 12.6 | 8.9 | 0.376 | 0.432 | 0.322 |
 | vco_bias | XM6 XM8 | 33.2 | 49.1 | 25.8 | 9.3 | 10.6 | 8.4 | 0.540 | 0.596 | 0.471 |
-| vco_bias | XM11 XM14 | 204 | 277 | 153 | 4.2 | 4.7 | 3.8 | 0.832 | 0.852 | 0.790 |
-| vco_bias | XM12 XM16 XM20 | 24.2 | 30.7 | 22.9 | 10.6 | 12.8 | 9.0 | 0.343 | 0.387 | 0.299 |
+| vco_bias | XM11 | 204 | 277 | 153 | 4.2 | 4.7 | 3.8 | 0.832 | 0.852 | 0.790 |
+| vco_bias | XM12 | 24.2 | 30.7 | 22.9 | 10.6 | 12.8 | 9.0 | 0.343 | 0.387 | 0.299 |
+| vco_bias | XM14 | 204 | 277 | 153 | 4.2 | 4.7 | 3.8 | 0.832 | 0.852 | 0.790 |
+| vco_bias | XM16 XM20 | 24.2 | 30.7 | 22.9 | 10.6 | 12.8 | 9.0 | 0.343 | 0.387 | 0.299 |
 | vco_bias | XM15 XM18 | 0.124 | 0.189 | 0.0946 | 30.0 | 40.1 | 24.8 | 0.267 | 0.374 | 0.155 |
 | vco_det | XM2 XM3 | 1.18 | 1.65 | 1.06 | 25.1 | 31.8 | 21.3 | 0.243 | 0.343 | 0.147 |
 | vco_det | XM4 XM5 | 3.14 | 4.4 | 2.83 | 20.5 | 25.1 | 17.5 | 0.286 | 0.378 | 0.197 |

@@ -16,4 +16,4 @@ tail twice as wide (200/0.5 um)      2.30486 / 2.30692    17.2 MHz/V
 2 pF cap_cmim from VT to VSS         2.29602 / 2.29625    1.9 MHz/V
 ===================================  ===================  ========
 
-Fix: vco_core holds VT with 2 pF of cap_cmim to VSS, so that VT is a low impedance at 2 f0 in either region of the tail. The frequency at slow falls by about 8 MHz and the swing by about 12 mV; both stay inside the tuning and amplitude rows. The pushing testbench then gave 2.7 MHz/V at slow and 1.7 MHz/V at fast (`signoff sim`, schematic), and the tuning testbench at slow a smallest swing of 0.753 V against 0.68 V.
+Fix: vco_core holds VT with 2 pF of cap_cmim to VSS, so that VT is a low impedance at 2 f0 in either region of the tail. The frequency at slow falls by about 8 MHz and the swing by about 12 mV; both stay inside the tuning and amplitude rows. The pushing testbench then gave 2.7 MHz/V at slow and 1.7 MHz/V at fast (`signoff sim`, schematic, before the error amplifier's zero of the note on the set-point step), and the tuning testbench at slow a smallest swing of 0.753 V against 0.68 V.

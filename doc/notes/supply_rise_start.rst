@@ -10,4 +10,4 @@ Two causes were found at slow, in scratch transients of the schematic.
 
 Fix, second attempt. The preset diode and its sink now carry 0.5 uA, 1/20 of IREF, at the same current density as before (four times the width); the copy stack for the follower and the N1 preset stay at 0.125 uA. In a scratch transient at slow V_SG reached 0.815 V 2 us after the supply rise. The testbench carries a step pilot: an ideal van der Pol oscillator at 4.7 GHz on nodes of its own, not connected to the macro, started at release, whose truncation error holds the time step under about 10 ps from release on while the power-down phase still runs at 1 ns steps. A sampled sine source did not limit the step, and a plain LC pilot decayed within 300 ns.
 
-With both, `signoff sim signoff/vco.toml wakeup_rise` on the schematic gave t_wake 170 ns at slow, 45 ns at tt and 90 ns at fast, against 250 ns. The larger preset raises the power-down current at fast from 0.99 to 1.44 uA (pd bench, schematic), against 2 uA.
+With both, and before the tail-node decoupling and the error amplifier's zero of the notes on pushing and on the set-point step, `signoff sim signoff/vco.toml wakeup_rise` on the schematic gave t_wake 170 ns at slow, 45 ns at tt and 90 ns at fast, against 250 ns. The larger preset raises the power-down current at fast from 0.99 to 1.44 uA (pd bench, schematic), against 2 uA.

@@ -9,4 +9,4 @@ With the switches tied straight to the gates the mean still ended 15 to 88 mV be
 
 That was the first attempt, and it left the project's own 10 mV row open at slow and fast. Scratch transients of the schematic at slow showed that the rest was not rectification: the gates' mean started about 200 mV above VREF after release, from the tank's common-mode step, and decayed with a time constant of about 60 ns through 20 kohm and the 1 um switch into the 1.8 pF gate node. At slow the switches open at about 228 ns, and the mean had not settled in the 240 to 260 ns window.
 
-Second attempt: the switches are 4 um wide in two fingers (about 0.8 kohm on) and the series rhigh is 5 kohm, which brings the time constant to about 10 ns and still keeps most of the swing off the switches. In the 16-point tuning testbench (`signoff sim signoff/vco.toml tuning`, schematic) the worst mean then lay 5.4 mV from VREF at slow, 5.0 mV at tt and 4.9 mV at fast, against 10 mV, with no code gap and the band and amplitude rows still met.
+Second attempt: the switches are 4 um wide in two fingers (about 0.8 kohm on) and the series rhigh is 5 kohm, which brings the time constant to about 10 ns and still keeps most of the swing off the switches. In the 16-point tuning testbench (`signoff sim signoff/vco.toml tuning`, schematic, before the tail-node decoupling of the note on pushing) the worst mean then lay 5.4 mV from VREF at slow, 5.0 mV at tt and 4.9 mV at fast, against 10 mV, with no code gap and the band and amplitude rows still met.

@@ -16,7 +16,33 @@ Every transistor is sized from one inversion-level model, the unified current-ba
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), from `signoff run signoff/vco.toml` in the CI run of 2026-12-25 on commit 5c38241, which ended SIGNOFF OPEN. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+
+| Row | Limit | slow | tt | fast | Unit |
+|---|---|---|---|---|---|
+| function, differential Vpp (osc) | 0.68 to 0.92 | 0.777 | 0.794 | 0.795 | V |
+| smallest Vpp over bank codes and VTUNE | at least 0.68 | 0.764 | 0.775 | 0.786 | V |
+| largest Vpp over bank codes and VTUNE | at most 0.92 | 0.784 | 0.780 | 0.789 | V |
+| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | 0.753 to 0.841 | | V |
+| lowest frequency | at most 2.36 | 2.119 | 2.193 | 2.269 | GHz |
+| highest frequency | at least 2.52 | 2.593 | 2.671 | 2.742 | GHz |
+| widest gap in 2.36 to 2.52 GHz | 0 | 0 | 0 | 0 | MHz |
+| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | 2.88 | 1.98 | 1.09 | MHz/V |
+| error amplifier phase margin | at least 50 | 88.0 | 87.1 | 84.8 | deg |
+| overshoot after a 10 % set-point step | at most 15 | 9.1 | 1.1 | 0.5 | % |
+| wake-up, PD release to amplitude within 10 % | at most 250 | 79 | 96 | 111 | ns |
+| supply current while running | at most 4 | | 0.90 | | mA |
+| supply current in power-down | at most 2 | | | 1.44 | uA |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most −118 | −120.5 | −118.3 | −117.4 | dBc/Hz |
+| wake-up 2 us after the supply rises (project's own) | at most 250 | 135 | 46 | 92 | ns |
+| wake-up after a 50 ns PD pulse (project's own) | at most 250 | 57 | 89 | 98 | ns |
+| varactor gate mean against VREF (project's own) | at most 10 | 5.4 | 4.7 | 6.4 | mV |
+
+![osc bench at tt: frequency, differential swing and supply current against time](doc/osc_tt.png)
+
+doc/osc_tt.png is written by `make osc` from the osc bench at tt on the schematic: PD is released at 20 ns, the swing overshoots while the amplitude loop takes over from the start preset, and it settles at 0.79 V.
+
+The stretch phase-noise goal is missed at fast by 0.6 dB; a stretch row gates nothing. Not measured yet, and listed in signoff/pending: READY after the amplitude has settled (the sequencer is not built), the Verilog-A model's frequency and wake-up errors, the sequencer's logic and reset tests, and its flow's slack and violations. The drawn and extracted core, the crossings of process and passive corners and the planted faults are not built either.
 
 ## Ports
 
@@ -75,4 +101,20 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 
 ## CPU time
 
-CPU_TABLE
+Wall-clock time of each run in the same CI run, read from the times of its files, on 8 cores with one ngspice thread per run. `make osc`, timed alone with `/usr/bin/time` on the schematic before the tail-node capacitor and the amplifier's zero were added, used 162 CPU-s for the 520 ns osc bench against about 151 s of wall time here, so the wall time stands close to the CPU time.
+
+| Bench | Simulated | slow | tt | fast |
+|---|---|---|---|---|
+| osc | 520 ns | 150 s | 151 s | 152 s |
+| osc, mismatch (16 samples at tt) | 16 × 520 ns | | 151 s each on average, 161 s at most | |
+| tuning | 16 × 260 ns | 1120 s | 1128 s | 1149 s |
+| pushing | 3 × 1040 ns | 896 s | 917 s | 901 s |
+| step | 800 ns | 258 s | 258 s | 235 s |
+| wakeup | 420 ns | 118 s | 126 s | 126 s |
+| wakeup_rise | 2.42 us, 2 us of it in power-down at 1 ns steps | 141 s | 149 s | 150 s |
+| wakeup_pulse | 750 ns | 212 s | 238 s | 218 s |
+| eamp (ac) | | 1 s | 1 s | 1 s |
+| pnoise (.noise) | | 1 s | 1 s | 0 s |
+| pd | 300 ns at 100 ps steps | | | 3 s |
+
+A running whole-macro transient costs about 0.29 CPU-s per simulated ns (osc: 151 s for 520 ns; tuning: 1128 s for 4160 ns). The whole `signoff run` took 1507 s of wall time on 8 cores.

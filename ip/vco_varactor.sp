@@ -21,10 +21,8 @@ XM2 VTUNE GN VTUNE VSS sg13_lv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.7u 
 
 * bias bypass: the 4 Mohm would take about 8 us to bring the gates back to VREF after the
 * tank's common mode moves at release and as the swing builds, so the gates are tied to
-* VREF in power-down and for about 180 ns after it
-* 4 um in two fingers (about 0.8 kohm on) with the series 5 kohm below: the gate node,
-* about 1.8 pF, then follows VREF within roughly 10 ns, so the common-mode step at
-* release has decayed before the switches open even at slow
+* VREF in power-down and for about 180 ns after it. with 4 um switches (about 0.8 kohm)
+* and the series 5 kohm the 1.8 pF gate node settles in about 10 ns, well before release
 XM3 BP HB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XM4 BN HB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 

@@ -389,11 +389,15 @@ def test_plot_failures(tmp_path, capsys):
     assert not (tmp_path / "osc.png").exists()
 
 
-def test_plot_shows_frequency_only_once_running(tmp_path):
+def swing_file(folder, vpp_at):
     time = uneven_time(40 * NS)
-    columns = outputs(time, 2.45e9, np.where(time < 20 * NS, 0.01, 0.8))
+    columns = outputs(time, 2.45e9, vpp_at(time))
     columns["i(vsense)"] = np.full(time.size, 1.0e-3)
-    write_wrdata(tmp_path / "osc.txt", time, columns)
+    write_wrdata(folder / "osc.txt", time, columns)
+
+
+def test_plot_shows_frequency_only_once_running(tmp_path):
+    swing_file(tmp_path, lambda time: np.where(time < 20 * NS, 0.01, 0.8))
     curves = plot.traces(post.read_wrdata(tmp_path / "osc.txt", ["i(vsense)"]))
     times, frequency = curves["frequency"]
     assert times.min() > 19 * NS
@@ -405,10 +409,7 @@ def test_plot_shows_frequency_only_once_running(tmp_path):
 
 
 def test_plot_refuses_a_record_that_never_starts(tmp_path):
-    time = uneven_time(40 * NS)
-    columns = outputs(time, 2.45e9, np.full(time.size, 0.01))
-    columns["i(vsense)"] = np.full(time.size, 1.0e-3)
-    write_wrdata(tmp_path / "osc.txt", time, columns)
+    swing_file(tmp_path, lambda time: np.full(time.size, 0.01))
     assert plot.main([str(tmp_path / "osc.txt"), str(tmp_path / "osc.png")]) != 0
     assert not (tmp_path / "osc.png").exists()
 

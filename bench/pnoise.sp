@@ -26,6 +26,22 @@ ibias vea 0 10u
 * differential test current across the tank
 iac outp outn dc 0 ac 1
 
+* amplitude loop, opened at dc: detector and replica with the tank nodes at their common mode,
+* and the error amplifier held in balance through 1 GH as in the eamp bench, loaded by a copy
+* of the tail gate, on nodes of their own
+iref2 0 iref2 10u
+vcm2 cm2 0 0.6
+vpd2 pd2 0 0
+x5 vdd 0 iref2 pd2 pdb2 ibd2 ibe2 vea2 ipe2 vco_bias
+x6 vdd 0 cm2 cm2 vref ibd2 pd2 pdb2 vpk2 vrp2 vco_det
+x7 vdd 0 inp2 inn2 vea2 ibe2 pd2 pdb2 ipe2 vco_ea
+vinp2 inp2 0 0.25
+vshift2 vea2 fb2 0.25
+lfb2 fb2 inn2 1g
+cin2 inn2 ac2 1
+vac2 ac2 0 dc 0 ac 1
+xtail2 vdd vea2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118u pd=108u
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -44,5 +60,37 @@ wrdata pnoise_core.txt zrun
 noise v(outp,outn) iac lin 801 2.0g 3.0g
 setplot previous
 wrdata pnoise_noise.txt onoise_spectrum
+
+* frequency against VEA: the running core's resonance at a 20 % higher tail current
+op
+let vea_now = v(vea)
+set vea_low = "$&vea_now"
+alter ibias dc=12u
+op
+let vea_now = v(vea)
+set vea_high = "$&vea_now"
+ac lin 801 2.0g 3.0g
+let zhigh = mag(v(outp)-v(outn))
+wrdata pnoise_core_high.txt zhigh
+alter ibias dc=10u
+
+* loop noise at VEA, 1 MHz from the carrier: the amplifier's own output noise and the
+* detector's differential noise through the amplifier's open-loop gain
+noise v(vea2) vac2 lin 3 0.9meg 1.1meg
+setplot previous
+let ea_out = onoise_spectrum[1]
+let ea_gain = onoise_spectrum[1]/inoise_spectrum[1]
+set ea_out = "$&ea_out"
+set ea_gain = "$&ea_gain"
+noise v(vpk2,vrp2) vac2 lin 3 0.9meg 1.1meg
+setplot previous
+let det_out = onoise_spectrum[1]
+set det_out = "$&det_out"
+
+setplot const
+let vea_step_mv = ($vea_high - $vea_low)*1000
+let vea_noise_nv = sqrt($ea_out^2 + ($ea_gain*$det_out)^2)*1e9
+let ea_gain_1m = $ea_gain
+print vea_step_mv vea_noise_nv ea_gain_1m
 .endc
 .end

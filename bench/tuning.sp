@@ -1,20 +1,33 @@
 * tuning: frequency and amplitude at every bank code and both ends of VTUNE
-* each point is its own wake-up from power-down, so the varactor gates are back at VREF,
-* through their bypass, before the point is measured; their 4 Mohm bias alone would take
-* several microseconds to follow a change of VTUNE
+* one wake-up at each end of VTUNE, then the bank code steps up by one every tcode. each
+* code change closes the varactor bias bypass for about 50 ns, which brings the gates back
+* to VREF after the tail current, and so the tank's common mode, has followed the new code
 .include ../ip/vco.sp
 .include common.sp
 
-.param point=0 trel=5n tkick={trel+2n} tstep=1 dvref=0
-.param code={floor(point/2)} vt={0.2+0.8*(point-2*floor(point/2))}
+.param upper=0 trel=5n tkick={trel+2n} tstep=1 dvref=0
+.param tfirst=260n tcode=90n tedge=200p
 
 vsup vs 0 {vdd}
 
-vtn vtn 0 {vt}
+* VTUNE at one end of its range for the whole run, through 10 kohm
+vtn vtn 0 {0.2+0.8*upper}
 rtn vtn vtune 10k
-vb0 b0x 0 {vdd*(code-2*floor(code/2))}
-vb1 b1x 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2x 0 {vdd*floor(code/4)}
+
+* code 0 to 7, one step at a time
+vb0 b0x 0 pwl(0 0
++ {tfirst} 0 {tfirst+tedge} {vdd}
++ {tfirst+tcode} {vdd} {tfirst+tcode+tedge} 0
++ {tfirst+2*tcode} 0 {tfirst+2*tcode+tedge} {vdd}
++ {tfirst+3*tcode} {vdd} {tfirst+3*tcode+tedge} 0
++ {tfirst+4*tcode} 0 {tfirst+4*tcode+tedge} {vdd}
++ {tfirst+5*tcode} {vdd} {tfirst+5*tcode+tedge} 0
++ {tfirst+6*tcode} 0 {tfirst+6*tcode+tedge} {vdd})
+vb1 b1x 0 pwl(0 0
++ {tfirst+tcode} 0 {tfirst+tcode+tedge} {vdd}
++ {tfirst+3*tcode} {vdd} {tfirst+3*tcode+tedge} 0
++ {tfirst+5*tcode} 0 {tfirst+5*tcode+tedge} {vdd})
+vb2 b2x 0 pwl(0 0 {tfirst+3*tcode} 0 {tfirst+3*tcode+tedge} {vdd})
 rb0 b0x b0 50
 rb1 b1x b1 50
 rb2 b2x b2 50
@@ -26,21 +39,27 @@ rpd pdx pd 50
 set worst = 0
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(x1.x1.x2.gp) v(x1.x1.x2.gn)
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam point=$run
+save v(outp) v(outn) v(vref) v(x1.x1.x2.gp) v(x1.x1.x2.gn)
+foreach run 0 1
+  alterparam upper=$run
   reset
-  tran 5p 260n
+  tran 5p 891n
   set record = "tuning_{$run}.txt"
   wrdata $record v(outp) v(outn)
-  let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2
-  meas tran vgate_mean avg vgate from=240n to=260n
-  let offset = abs(vgate_mean - 0.9)
-  if offset > $worst
-    set worst = "$&offset"
+
+  * varactor gates against VREF in the last 20 ns before each code step
+  let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2 - v(vref)
+  let stop = 260n
+  while stop < 891n
+    let start = stop - 20n
+    meas tran vgate_mean avg vgate from=$&start to=$&stop
+    let offset = abs(vgate_mean)
+    if offset > $worst
+      set worst = "$&offset"
+    end
+    let stop = stop + 90n
   end
 end
-* varactor gates against VREF, whose bias they should hold while oscillating
 let vgate_offset_mv = $worst*1000
 print vgate_offset_mv
 .endc

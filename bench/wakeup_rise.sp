@@ -23,7 +23,7 @@ rpd pdx pd 50
 * step pilot: an ideal van der Pol oscillator at 4.7 GHz, on its own nodes and not connected
 * to the macro, started by a current pulse at release. its truncation error holds ngspice's
 * time step under about 10 ps from release on, so that the 1 mV kick and the start are
-* resolved, while the 2 us of power-down before it run at the 1 ns maximum step
+* resolved, while the 2 us of power-down before it run at the 2 ns maximum step
 lpil pil 0 1.15n
 cpil pil 0 1p
 bpil pil 0 i=-2m*v(pil)+2m*v(pil)*v(pil)*v(pil)/3
@@ -33,7 +33,7 @@ ipil 0 pil pwl(0 0 {trel} 0 {trel+20p} 50m {trel+40p} 0)
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5p 2.42u 0 1n
+tran 5p 2.32u 0 2n
 wrdata wakeup_rise.txt v(outp) v(outn)
 .endc
 .end

@@ -45,3 +45,22 @@ def phase_noise_dbc(offset, f0, q_loaded, vpk, rp, noise_factor, temperature_k):
     floor = 2 * noise_factor * BOLTZMANN * temperature_k / power
     shaping = 1 + (f0 / (2 * q_loaded * offset)) ** 2
     return 10 * math.log10(floor * shaping)
+
+
+def control_noise_dbc(offset, sensitivity, density):
+    """L(offset) in dBc/Hz from a control voltage's noise density in V/sqrt(Hz) and the
+    frequency's sensitivity to it in Hz/V, as narrowband frequency modulation."""
+    offset = _positive("offset frequency", offset)
+    if isinstance(sensitivity, bool) or not isinstance(sensitivity, numbers.Real) or not math.isfinite(sensitivity):
+        raise ValueError(f"sensitivity must be a finite number, not {sensitivity!r}")
+    density = _positive("noise density", density)
+    if sensitivity == 0:
+        raise ValueError("sensitivity is zero")
+    return 10 * math.log10((sensitivity * density) ** 2 / (2 * offset ** 2))
+
+
+def add_dbc(*levels):
+    """Sum of uncorrelated noise levels in dBc/Hz."""
+    if not levels:
+        raise ValueError("no levels to add")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))

@@ -319,3 +319,19 @@ def band_edges(frequency, magnitude, level, peak):
     left = below[-1]
     right = peak + above[0]
     return cross(left, left + 1), cross(right - 1, right)
+
+
+def peak_frequency(frequency, magnitude):
+    """Frequency of the largest magnitude, from a parabola through it and its neighbours."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the sweep holds a value that is not finite")
+    peak = int(np.argmax(magnitude))
+    if not 0 < peak < len(magnitude) - 1:
+        raise MeasureError("the peak lies at the edge of the sweep")
+    step = frequency[peak + 1] - frequency[peak]
+    if not np.isclose(frequency[peak] - frequency[peak - 1], step):
+        raise MeasureError("the sweep is not evenly spaced around its peak")
+    left, middle, right = magnitude[peak - 1:peak + 2]
+    return frequency[peak] + 0.5 * step * (left - right) / (left - 2 * middle + right)

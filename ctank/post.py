@@ -137,16 +137,25 @@ def tuning(args, folder):
     _same_length(codes=args.codes, vtunes=args.vtunes)
     count = len(args.codes)
 
-    _no_extra_runs(folder, "tuning", count)
+    # one point at the end of each run, or one in each window of every run
+    windows = args.windows_ns or [None]
+    if count % len(windows):
+        raise InputError(f"{count} points do not fill runs of {len(windows)} windows")
+    runs = count // len(windows)
+    _no_extra_runs(folder, "tuning", runs)
 
     frequencies = []
     swings = []
-    for index in range(count):
+    for index in range(runs):
         wave = read_wrdata(folder / f"tuning_{index}.txt", OUTPUTS)
-        start, stop = measure.final_window(wave.time, args.window_ns * NS)
         differential = _differential(wave)
-        frequencies.append(measure.frequency(wave.time, differential, start, stop))
-        swings.append(measure.mean_vpp(wave.time, differential, start, stop))
+        for window in windows:
+            if window is None:
+                start, stop = measure.final_window(wave.time, args.window_ns * NS)
+            else:
+                start, stop = window[0] * NS, window[1] * NS
+            frequencies.append(measure.frequency(wave.time, differential, start, stop))
+            swings.append(measure.mean_vpp(wave.time, differential, start, stop))
 
     # range of each bank code over VTUNE
     runs = {}
@@ -274,8 +283,46 @@ def pnoise(args, folder):
         level = leeson.phase_noise_dbc(args.offset_mhz * 1e6, f0, q_loaded, args.vpk, rp, factor, temperature_k)
     except ValueError as error:
         raise MeasureError(str(error)) from None
+
+    # amplitude loop: noise at VEA moves the tail current, and so the frequency
+    high = read_wrdata(folder / "pnoise_core_high.txt", ("zhigh",), scale="frequency")
+    printed = _printed(folder / "run.log", ("vea_step_mv", "vea_noise_nv"))
+    shift = (measure.peak_frequency(high["frequency"], high["zhigh"])
+             - measure.peak_frequency(core["frequency"], core["zrun"]))
+    if printed["vea_step_mv"] == 0:
+        raise MeasureError("the bias step did not move VEA")
+    sensitivity = shift / (printed["vea_step_mv"] * 1e-3)
+    try:
+        loop = leeson.control_noise_dbc(args.offset_mhz * 1e6, sensitivity, printed["vea_noise_nv"] * 1e-9)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
     return [("f0_ghz", f0 / 1e9), ("rp_ohm", rp), ("q_loaded", q_loaded),
-            ("noise_factor", factor), ("l1m_dbc", level)]
+            ("noise_factor", factor), ("kvea_mhz_per_v", sensitivity / 1e6),
+            ("l1m_leeson_dbc", level), ("l1m_loop_dbc", loop),
+            ("l1m_dbc", leeson.add_dbc(level, loop))]
+
+
+def _printed(path, names):
+    """Values that the deck printed as 'name = number' in its log; each must appear once."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise InputError(f"{path}: {name} is printed {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise InputError(f"{path}: {name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise InputError(f"{path}: {name} is {found[0]}")
+    return values
+
+
+
 
 
 BENCHES = {"pnoise": pnoise, "osc": osc, "tuning": tuning, "pushing": pushing, "step": step, "wakeup": wakeup}
@@ -300,9 +347,12 @@ def _parser():
                      help="final window in ns (default 100)")
 
     sub = bench("tuning", "tuning_N.txt: frequency and amplitude over bank codes and VTUNE")
-    sub.add_argument("--codes", type=_codes, required=True, help="bank code of each run")
-    sub.add_argument("--vtunes", type=_numbers, required=True, help="VTUNE of each run in V")
-    sub.add_argument("--window-ns", type=_positive, required=True, help="final window in ns")
+    sub.add_argument("--codes", type=_codes, required=True, help="bank code of each point, runs in order")
+    sub.add_argument("--vtunes", type=_numbers, required=True, help="VTUNE of each point in V")
+    spans = sub.add_mutually_exclusive_group(required=True)
+    spans.add_argument("--window-ns", type=_positive, help="final window of each run in ns")
+    spans.add_argument("--windows-ns", type=_windows,
+                       help="measured windows of every run in ns, START:STOP,...")
     sub.add_argument("--band-ghz", type=_band, default=[2.36, 2.52],
                      help="band to cover in GHz (default 2.36,2.52)")
 

@@ -314,12 +314,9 @@ def label(device):
     return f"| {device['block']} | {' '.join(device['instances'])} | {device['type']} |"
 
 
-def render(design):
-    fits = design.fits
-    stack = design.stack
-    devices = design.devices
-    lines = [GENERATED, "", "# Transistor sizing", ""]
-    lines += [
+def _introduction(design):
+    """Method paragraphs at the head of the table."""
+    lines = [
         "Every transistor of the macro is sized with the unified current-based model (Resizing Rules "
         "for the Reuse of MOS Analog Designs, section \"MOSFET model\"). A group of alike transistors "
         "is given a drain current, an inversion level i_d and a channel length L in ctank/devices.toml, "
@@ -343,6 +340,14 @@ def render(design):
         f"{kit.FINGER:g} um of the fit, which the tables do not show. V_GS is given with the source "
         "at the body, and followers whose body is at VSS need more.",
         "",
+    ]
+    return lines
+
+
+def _current_devices(design):
+    """Devices sized for a current, at the typical corner."""
+    devices = design.devices
+    lines = [
         "## Devices",
         "",
         "Values are at the typical corner.",
@@ -357,8 +362,13 @@ def render(design):
         entry = design.sizes[name]
         lines.append(f"{label(device)} {device['current']:g} | {device['inversion']:g} | {entry.length:g} | "
                      f"{entry.width:.2f} | {entry.fingers} | {ratio:.1f} | {voltage:.3f} |")
+    return lines
 
-    lines += ["", "| Block | Instances | Type | Drive (V) | Target (ohm) | L (um) | W (um) | ng | "
+
+def _switches(design):
+    """Devices sized for an on-resistance."""
+    devices = design.devices
+    lines = ["", "| Block | Instances | Type | Drive (V) | Target (ohm) | L (um) | W (um) | ng | "
               + " | ".join(f"R_on {corner.name} (ohm)" for corner in kit.CORNERS) + " |",
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, device in devices.items():
@@ -369,8 +379,13 @@ def render(design):
         lines.append(f"{label(device)} {'rail' if 'drive' not in device else format(device['drive'], 'g')} | "
                      f"{device['resistance']:g} | {entry.length:g} | {entry.width:.2f} | {entry.fingers} | "
                      + " | ".join(f"{value:.4g}" for value in resistances) + " |")
+    return lines
 
-    lines += ["", "| Block | Instances | Type | Target (pF) | L (um) | W (um) | ng | Cox·W·L (pF) |",
+
+def _varactors(design):
+    """Devices sized for a gate capacitance."""
+    devices = design.devices
+    lines = ["", "| Block | Instances | Type | Target (pF) | L (um) | W (um) | ng | Cox·W·L (pF) |",
               "|---|---|---|---|---|---|---|---|"]
     for name, device in devices.items():
         if kind_of(device) != "varactor":
@@ -378,8 +393,13 @@ def render(design):
         entry = design.sizes[name]
         lines.append(f"{label(device)} {device['capacitance']:g} | {entry.length:g} | {entry.width:.2f} | "
                      f"{entry.fingers} | {design.capacitance(name) * 1e12:.3f} |")
+    return lines
 
-    lines += ["", "## Junctions", "",
+
+def _junctions(design):
+    """Junction areas and perimeters of every group."""
+    devices = design.devices
+    lines = ["", "## Junctions", "",
               "Source and drain areas and perimeters of one device of each group, as the netlists give "
               "them.", "",
               "| Block | Instances | W (um) | ng | as (um²) | ad (um²) | ps (um) | pd (um) |",
@@ -388,8 +408,13 @@ def render(design):
         entry = design.sizes[name]
         lines.append(f"| {device['block']} | {' '.join(device['instances'])} | {entry.width:.2f} | "
                      f"{entry.fingers} | " + " | ".join(f"{value:.4g}" for value in entry.junctions) + " |")
+    return lines
 
-    lines += ["", "## Corners", "",
+
+def _corners(design):
+    """Inversion level, gm/ID and V_GS of current devices at every corner."""
+    devices = design.devices
+    lines = ["", "## Corners", "",
               "Every device that is sized for a current is shown at that current. The corners are tt "
               "(27 C), slow (ss, −40 C) and fast (ff, 85 C).", "",
               "| Block | Instances | " + " | ".join(f"i_d {corner.name}" for corner in kit.CORNERS) + " | "
@@ -404,8 +429,13 @@ def render(design):
                      + " | ".join(f"{point[0]:.3g}" for point in points) + " | "
                      + " | ".join(f"{point[1]:.1f}" for point in points) + " | "
                      + " | ".join(f"{point[2]:.3f}" for point in points) + " |")
+    return lines
 
-    lines += ["", "## Stacks", "",
+
+def _core_stacks(design):
+    """The core stack at every corner."""
+    stack = design.stack
+    lines = ["", "## Stacks", "",
               "The core stack is V_GS of the NMOS pair plus V_SG of the PMOS pair, each at half the tail "
               "current, plus V_DSsat of the tail and the drop across the power switch. A negative margin "
               "means that the tail leaves saturation and the amplitude loop sets the tail current as "
@@ -418,9 +448,14 @@ def render(design):
         terms, margin = design.core_stack(corner, supply)
         lines.append(f"| {text} | {supply:g} | " + " | ".join(f"{term:.3f}" for term in terms)
                      + f" | {sum(terms):.3f} | {round(margin * 1e3)} |")
+    return lines
 
+
+def _amplifier_stacks(design):
+    """The error amplifier input stack at every corner."""
+    stack = design.stack
     vrp = stack["vrp"] * (1 + stack["set_point_step"])
-    lines += ["",
+    lines = ["",
               f"The error amplifier input stack is VRP plus V_SG of the input pair plus V_DSsat of the "
               f"input pair's current source. VRP is {stack['vrp']:g} V raised by the "
               f"{stack['set_point_step'] * 100:g}% set-point step to {vrp:.3f} V. The input pair's "
@@ -431,14 +466,20 @@ def render(design):
         terms, margin = design.amplifier_stack(corner, supply)
         lines.append(f"| {text} | {supply:g} | " + " | ".join(f"{term:.3f}" for term in terms)
                      + f" | {sum(terms):.3f} | {round(margin * 1e3)} |")
+    return lines
 
+
+def _pair_length(design):
+    """Candidates for the pair channel length and the choice."""
+    fits = design.fits
+    stack = design.stack
     needed = 2 / stack["tank_resistance"]
     chosen = [design.devices[stack[key]] for key in ("pair_nmos", "pair_pmos")
               if design.devices[stack[key]]["length"] == "pair"]
     fixed = [design.devices[stack[key]] for key in ("pair_nmos", "pair_pmos")
              if design.devices[stack[key]]["length"] != "pair"]
     subject = " and ".join(f"{device['type'].upper()} pair" for device in chosen)
-    lines += ["", "## Pair channel length", "",
+    lines = ["", "## Pair channel length", "",
               f"The L of the {subject} is chosen from a list of candidates"
               + "".join(f", while the {device['type'].upper()} pair keeps L = {device['length']:g} um "
                         "because its V_T hardly falls with L" for device in fixed)
@@ -475,8 +516,13 @@ def render(design):
     if "pair_length" in stack:
         rules = "rules" if len(used["failed"]) > 1 else "rule"
         lines[-1] += f" It fails the {listing(used['failed'])} {rules}." if used["failed"] else " It passes every rule."
+    return lines
 
-    lines += ["", "## Model fit", "",
+
+def _model_fit(design):
+    """The ACM fit of each type against L."""
+    fits = design.fits
+    lines = ["", "## Model fit", "",
               f"Each type is swept at W = {kit.WIDTH:g} um in {kit.fingers(kit.WIDTH)} fingers of "
               f"{kit.FINGER:g} um and the listed lengths, with V_DS = {kit.DRAIN:g} V and source and "
               f"body at ground, from V_GS = {kit.SWEEP_BOTTOM:g} V to {kit.SWEEP_TOP:g} V in "
@@ -505,6 +551,17 @@ def render(design):
                          + " | ".join(f"{entry.ish[index] * 1e9:.1f}" for entry in entries) + " | "
                          + " | ".join(f"{entry.vt0[index]:.3f}" for entry in entries) + " |")
         lines.append("")
+    return lines
+
+
+SECTIONS = (_introduction, _current_devices, _switches, _varactors, _junctions, _corners,
+            _core_stacks, _amplifier_stacks, _pair_length, _model_fit)
+
+
+def render(design):
+    lines = [GENERATED, "", "# Transistor sizing", ""]
+    for section in SECTIONS:
+        lines += section(design)
     return "\n".join(lines)
 
 

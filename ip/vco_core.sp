@@ -6,7 +6,7 @@
 
 .subckt vco_core VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB
 X1 VT OUTP OUTN VSS vco_pair
-X2 OUTP OUTN VTUNE VREF VSS VDD PDB vco_varactor
+X2 OUTP OUTN VTUNE VREF VSS VDD PD PDB B0 B1 B2 vco_varactor
 X3 OUTP OUTN B0 B1 B2 VREF VDD VSS vco_bank
 X4 VDD VT VEA PD PDB vco_tail
 
@@ -21,9 +21,4 @@ XC2 VTUNE VSS cap_cmim w=20u l=20u
 * harmonic content moved the frequency by 3 MHz (26 MHz/V); with the cap, 0.2 MHz
 XC3 VT VSS cap_cmim w=36.5u l=36.5u
 
-* wire loads: tank rails about 150 um on Metal5 each, tail drain and gate about 50 um
-XW1 OUTP VSS cparasitic c=30f
-XW2 OUTN VSS cparasitic c=30f
-XW3 VT VSS cparasitic c=10f
-XW4 VEA VSS cparasitic c=5f
 .ends vco_core

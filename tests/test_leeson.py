@@ -65,3 +65,25 @@ def test_noise_factor_below_one_fails():
 def test_bad_densities_fail(total, tank):
     with pytest.raises(ValueError):
         leeson.excess_noise_factor(total, tank)
+
+
+def test_control_noise_known_answer():
+    # 100 MHz/V and 10 nV/sqrt(Hz) give 1 Hz/sqrt(Hz) of frequency noise: 1 / (2 (1 MHz)^2)
+    assert leeson.control_noise_dbc(1e6, 100e6, 10e-9) == pytest.approx(10 * math.log10(0.5e-12), abs=1e-9)
+    assert leeson.control_noise_dbc(2e6, 100e6, 10e-9) == pytest.approx(
+        leeson.control_noise_dbc(1e6, 100e6, 10e-9) - 20 * math.log10(2), abs=1e-9)
+    assert leeson.control_noise_dbc(1e6, -100e6, 10e-9) == leeson.control_noise_dbc(1e6, 100e6, 10e-9)
+
+
+@pytest.mark.parametrize("args", [(0, 1e8, 1e-8), (1e6, 0, 1e-8), (1e6, 1e8, 0), (1e6, float("nan"), 1e-8)])
+def test_control_noise_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        leeson.control_noise_dbc(*args)
+
+
+def test_add_dbc():
+    assert leeson.add_dbc(-120.0, -120.0) == pytest.approx(-116.99, abs=0.01)
+    assert leeson.add_dbc(-100.0, -130.0) == pytest.approx(leeson.add_dbc(-130.0, -100.0))
+    assert leeson.add_dbc(-100.0, -130.0) == pytest.approx(-99.996, abs=0.001)
+    with pytest.raises(ValueError):
+        leeson.add_dbc()

@@ -383,3 +383,20 @@ def test_band_edges_failures():
         measure.band_edges(frequency, magnitude, 400.0, peak)
     with pytest.raises(measure.MeasureError):
         measure.band_edges(frequency, magnitude, 100.0, 0)
+
+
+@pytest.mark.parametrize("centre", [2.4003e9, 2.4017e9])
+def test_peak_frequency_between_samples(centre):
+    frequency = np.linspace(2.3e9, 2.5e9, 161)
+    magnitude = 1 / np.sqrt(1 + (50 * (frequency / centre - centre / frequency)) ** 2)
+    assert measure.peak_frequency(frequency, magnitude) == pytest.approx(centre, abs=20e3)
+
+
+def test_peak_frequency_rejects_bad_sweeps():
+    frequency = np.linspace(1.0, 5.0, 5)
+    with pytest.raises(MeasureError, match="edge"):
+        measure.peak_frequency(frequency, [5, 4, 3, 2, 1])
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.peak_frequency(frequency, [1, 2, np.nan, 2, 1])
+    with pytest.raises(MeasureError, match="evenly"):
+        measure.peak_frequency([1.0, 2.0, 4.0, 5.0], [1, 3, 2, 1])

@@ -203,6 +203,43 @@ def test_tuning_band_option(tmp_path, capsys):
     assert figures["gap_mhz"] == pytest.approx(100, abs=0.1)
 
 
+def stepped_tuning_files(folder, runs):
+    """Runs whose point changes at 10 ns: (frequency, vpp) before and after."""
+    for index, points in enumerate(runs):
+        time = uneven_time(20 * NS, seed=30 + index)
+        later = time >= 10 * NS
+        frequency = np.where(later, points[1][0], points[0][0])
+        vpp = np.where(later, points[1][1], points[0][1])
+        write_wrdata(folder / f"tuning_{index}.txt", time, outputs(time, frequency, vpp))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tuning_windows_within_runs(tmp_path, capsys, reverse):
+    runs = [[(2.40e9, 0.70), (2.30e9, 0.80)], [(2.55e9, 0.90), (2.42e9, 0.75)]]
+    codes, vtunes = ["0", "1", "0", "1"], ["0.2", "0.2", "1.0", "1.0"]
+    if reverse:
+        runs, codes, vtunes = runs[::-1], codes[2:] + codes[:2], vtunes[2:] + vtunes[:2]
+    stepped_tuning_files(tmp_path, runs)
+    code, figures, _ = run(["tuning", "--dir", str(tmp_path), "--codes", ",".join(codes),
+                            "--vtunes", ",".join(vtunes), "--windows-ns", "3:9,13:19"], capsys)
+    assert code == 0
+    expected = [point[0] / 1e9 for points in runs for point in points]
+    assert [figures[f"f_{index}"] for index in range(4)] == pytest.approx(expected, rel=1e-5)
+    assert figures["fmin_ghz"] == pytest.approx(2.30, rel=1e-5)
+    assert figures["fmax_ghz"] == pytest.approx(2.55, rel=1e-5)
+    assert figures["gap_mhz"] == 0
+    assert figures["vpp_min_v"] == pytest.approx(0.70, rel=2e-3)
+    assert figures["vpp_max_v"] == pytest.approx(0.90, rel=2e-3)
+
+
+def test_tuning_windows_must_fill_the_runs(tmp_path, capsys):
+    stepped_tuning_files(tmp_path, [[(2.40e9, 0.70), (2.30e9, 0.80)], [(2.55e9, 0.90), (2.42e9, 0.75)]])
+    fails(["tuning", "--dir", str(tmp_path), "--codes", "0,1,0", "--vtunes", "0.2,0.2,1.0",
+           "--windows-ns", "3:9,13:19"], capsys, "do not fill")
+    fails(["tuning", "--dir", str(tmp_path), "--codes", "0,1", "--vtunes", "0.2,1.0",
+           "--windows-ns", "3:9,13:19"], capsys, "also holds")
+
+
 def test_tuning_failures(tmp_path, capsys):
     tuning_files(tmp_path, [(2.40e9, 0.8), (2.55e9, 0.8), (2.30e9, 0.8), (2.42e9, 0.8)])
     fails(tuning_args(tmp_path, "0,0,1", "0.2,1.0,0.2"), capsys, "stray|also holds")
@@ -222,6 +259,8 @@ def test_tuning_failures(tmp_path, capsys):
         ["--codes", "0,0", "--vtunes", "0.2,1.0"],
         ["--codes", "0,0", "--window-ns", "12"],
         ["--codes", "0,0", "--vtunes", "0.2,1.0", "--window-ns", "12", "--band-ghz", "2.5,2.4"],
+        ["--codes", "0,0", "--vtunes", "0.2,1.0", "--window-ns", "12", "--windows-ns", "1:2"],
+        ["--codes", "0,0", "--vtunes", "0.2,1.0", "--windows-ns", "3:2"],
     ],
 )
 def test_tuning_bad_options_fail(argv, tmp_path, capsys):
@@ -426,14 +465,24 @@ def resonance(frequency, f0, q, peak):
     return peak / np.sqrt(1 + (q * (frequency / f0 - f0 / frequency)) ** 2)
 
 
-def pnoise_files(folder, factor, q=10.0, rp=300.0, temperature_k=300.15):
+def pnoise_files(folder, factor, q=10.0, rp=300.0, temperature_k=300.15, shift=2e6, step_mv=-20.0,
+                 vea_noise_nv=50.0):
     frequency = np.linspace(2.0e9, 3.0e9, 2001)
     write_sweep(folder / "pnoise_tank.txt", frequency, "zmag", resonance(frequency, 2.44e9, q, rp))
     running = resonance(frequency, 2.40e9, 400.0, 5e4)
     write_sweep(folder / "pnoise_core.txt", frequency, "zrun", running)
+    write_sweep(folder / "pnoise_core_high.txt", frequency, "zhigh",
+                resonance(frequency, 2.40e9 + shift, 400.0, 5e4))
     density = np.sqrt(factor * 4 * 1.380649e-23 * temperature_k / rp) * running
     write_sweep(folder / "pnoise_noise.txt", frequency, "onoise_spectrum", density)
+    (folder / "run.log").write_text(f"Circuit: pnoise\nvea_step_mv = {step_mv:e}\n"
+                                    f"vea_noise_nv = {vea_noise_nv:e}\nea_gain_1m = 8.0\n")
     return ["pnoise", "--dir", str(folder), "--offset-mhz", "1", "--vpk", "0.4", "--temp-c", "27"]
+
+
+def leeson_expected(factor):
+    power = 0.4 ** 2 / (2 * 300.0)
+    return 10 * math.log10(2 * factor * 1.380649e-23 * 300.15 / power * (1 + (2.40e9 / (2 * 10.0 * 1e6)) ** 2))
 
 
 @pytest.mark.parametrize("factor", [2.0, 4.0])
@@ -444,9 +493,22 @@ def test_pnoise(tmp_path, capsys, factor):
     assert figures["q_loaded"] == pytest.approx(10.0, rel=0.01)
     assert figures["rp_ohm"] == pytest.approx(300.0, rel=0.001)
     assert figures["f0_ghz"] == pytest.approx(2.40, abs=0.001)
-    power = 0.4 ** 2 / (2 * 300.0)
-    expected = 10 * math.log10(2 * factor * 1.380649e-23 * 300.15 / power * (1 + (2.40e9 / (2 * 10.0 * 1e6)) ** 2))
-    assert figures["l1m_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["l1m_leeson_dbc"] == pytest.approx(leeson_expected(factor), abs=0.05)
+
+    # 2 MHz for -20 mV is -100 MHz/V; with 50 nV/sqrt(Hz): (5 Hz/sqrt(Hz))^2 / (2 (1 MHz)^2)
+    assert figures["kvea_mhz_per_v"] == pytest.approx(-100.0, rel=0.01)
+    loop = 10 * math.log10(5.0 ** 2 / 2e12)
+    assert figures["l1m_loop_dbc"] == pytest.approx(loop, abs=0.1)
+    total = 10 * math.log10(10 ** (leeson_expected(factor) / 10) + 10 ** (loop / 10))
+    assert figures["l1m_dbc"] == pytest.approx(total, abs=0.1)
+
+
+@pytest.mark.parametrize("shift, noise", [(1e6, 50.0), (4e6, 50.0), (2e6, 200.0)])
+def test_pnoise_loop_term_scales(tmp_path, capsys, shift, noise):
+    code, figures, _ = run(pnoise_files(tmp_path, 3.0, shift=shift, vea_noise_nv=noise), capsys)
+    assert code == 0
+    expected = 10 * math.log10((shift / 0.02 * noise * 1e-9) ** 2 / 2e12)
+    assert figures["l1m_loop_dbc"] == pytest.approx(expected, abs=0.1)
 
 
 def test_pnoise_failures(tmp_path, capsys, monkeypatch):
@@ -454,5 +516,17 @@ def test_pnoise_failures(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     fails(argv[:-2], capsys, "temperature")
     fails(pnoise_files(tmp_path, 0.5), capsys, "below the tank")
+    fails(pnoise_files(tmp_path, 3.0, step_mv=0.0), capsys, "did not move")
+    fails(pnoise_files(tmp_path, 3.0, shift=0.0), capsys, "sensitivity is zero")
+    pnoise_files(tmp_path, 3.0)
+    (tmp_path / "run.log").write_text("vea_step_mv = -2.0e+01\n")
+    fails(argv, capsys, "vea_noise_nv is printed 0 times")
+    (tmp_path / "run.log").write_text("vea_step_mv = -2.0e+01\nvea_noise_nv = nan\n")
+    fails(argv, capsys, "vea_noise_nv is nan")
+    (tmp_path / "run.log").write_text("vea_step_mv = -2.0e+01\nvea_step_mv = -2.0e+01\nvea_noise_nv = 5\n")
+    fails(argv, capsys, "printed 2 times")
+    pnoise_files(tmp_path, 3.0)
+    (tmp_path / "pnoise_core_high.txt").unlink()
+    fails(argv, capsys, "no such file")
     (tmp_path / "pnoise_noise.txt").unlink()
     fails(argv, capsys, "no such file")

@@ -1,0 +1,23 @@
+Transient settings
+==================
+
+Every transient bench runs with the trapezoidal method, reltol 1e-4 and a maximum step of 5 ps (`method=trap reltol=1e-4` in the [spice] options of the configurations, `tran 5p` in the decks). The step sets both the CPU time and the frequency error, since ngspice takes the maximum step nearly everywhere in an oscillating run and the trapezoidal rule's phase error grows with the square of the step.
+
+The settings were chosen from the osc bench at tt on the schematic of commit 55dae83 (520 ns, frequency and swing over the last 100 ns), each setting in a scratch configuration under build/, with `signoff sim CONFIG osc --corner tt --samples 0` and its CPU time from /usr/bin/time. Up to eight runs shared the 8-core machine. The reference is the same deck at a quarter of the former 5 ps step.
+
+==========================  =============  ==========  =========  =========
+method, maximum step        frequency      error       Vpp        CPU time
+==========================  =============  ==========  =========  =========
+trap, 1.25 ps (reference)   2.4361 GHz                 0.79348 V  606 s
+gear, 1.25 ps               2.4359 GHz     −0.008 %    0.79348 V  623 s
+trap, 5 ps                  2.4350 GHz     −0.045 %    0.79350 V  185 s
+trap, 6 ps                  2.4345 GHz     −0.066 %    0.79348 V  145 s
+trap, 7 ps                  2.4339 GHz     −0.090 %    0.79349 V  131 s
+trap, 7 ps, reltol 1e-3     2.4331 GHz     −0.123 %    0.79344 V  127 s
+trap, 10 ps                 2.4315 GHz     −0.189 %    0.79351 V  94 s
+trap, 10 ps, reltol 1e-3    2.4314 GHz     −0.193 %    0.79351 V  91 s
+gear, 5 ps (former)         2.4314 GHz     −0.193 %    0.79353 V  184 s
+gear, 10 ps                 2.4198 GHz     −0.661 %    0.79419 V  120 s
+==========================  =============  ==========  =========  =========
+
+The fastest setting within 0.05 % in frequency and 0.5 % in amplitude of the reference is the trapezoidal method at 5 ps. It costs the same as the former gear setting and removes its 0.19 % low reading, which counted against every band edge. KLU in place of the sparse solver was tried once with trap at 5 ps and saved about 1 % (183 s). No setting was found that halves the cost at this accuracy, so the CPU budget was met by shortening the runs instead: one wake-up for each end of VTUNE in the tuning bench with the bank code stepped while running, shorter pushing, osc, step and wake-up runs, and the extracted netlist simplified as the note on its cost describes.

@@ -42,10 +42,12 @@ Values are at the typical corner.
 | Block | Instances | Type | Drive (V) | Target (ohm) | L (um) | W (um) | ng | R_on tt (ohm) | R_on slow (ohm) | R_on fast (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | vco_tail | XM1 | pmos | rail | 20.3 | 0.13 | 99.84 | 20 | 20.3 | 25.4 | 15.57 |
-| vco_varactor | XM3 XM4 | pmos | 0.9 | 775 | 0.13 | 4.00 | 2 | 775.7 | 930.2 | 614 |
+| vco_varactor | XM3 XM4 | pmos | 0.9 | 388 | 0.13 | 8.00 | 2 | 387.8 | 465.1 | 307 |
 | vco_varactor | XM5 | nmos | rail | 626 | 0.13 | 1.00 | 1 | 625.8 | 723.4 | 640.6 |
-| vco_varactor | XM6 XM8 | nmos | rail | 1250 | 0.13 | 0.50 | 1 | 1252 | 1447 | 1281 |
-| vco_varactor | XM7 XM9 | pmos | rail | 2030 | 0.13 | 1.00 | 1 | 2027 | 2536 | 1554 |
+| vco_varactor | XM6 XM8 XM10 XM11 XM12 | nmos | rail | 1250 | 0.13 | 0.50 | 1 | 1252 | 1447 | 1281 |
+| vco_varactor | XM7 XM9 XM13 XM14 XM15 | pmos | rail | 2030 | 0.13 | 1.00 | 1 | 2027 | 2536 | 1554 |
+| vco_varactor_edge | XM2 XM4 XM6 XM8 XM10 | nmos | rail | 1250 | 0.13 | 0.50 | 1 | 1252 | 1447 | 1281 |
+| vco_varactor_edge | XM3 XM5 XM7 XM9 XM11 | pmos | rail | 2030 | 0.13 | 1.00 | 1 | 2027 | 2536 | 1554 |
 | vco_bank_unit | XM1 | nmos | rail | 20.9 | 0.13 | 29.94 | 6 | 20.9 | 24.16 | 21.4 |
 | vco_bank_unit | XM2 XM3 | nmos | rail | 1250 | 0.13 | 0.50 | 1 | 1252 | 1447 | 1281 |
 | vco_bank_unit | XM4 XM5 | pmos | 0.9 | 196000 | 3 | 0.30 | 1 | 1.955e+05 | 1.725e+05 | 2.037e+05 |
@@ -67,7 +69,8 @@ Values are at the typical corner.
 
 | Block | Instances | Type | Target (pF) | L (um) | W (um) | ng | Cox·W·L (pF) |
 |---|---|---|---|---|---|---|---|
-| vco_varactor | XM1 XM2 | nmos | 1.01 | 1 | 79.89 | 16 | 1.010 |
+| vco_varactor | XM1 XM2 | nmos | 0.6321 | 1 | 50.00 | 10 | 0.632 |
+| vco_varactor_edge | XM1 | nmos | 0.5057 | 4 | 10.00 | 2 | 0.506 |
 
 ## Junctions
 
@@ -79,11 +82,14 @@ Source and drain areas and perimeters of one device of each group, as the netlis
 | vco_pair | XM3 XM4 | 159.87 | 32 | 31.87 | 30.38 | 182.6 | 172 |
 | vco_tail | XM2 | 99.91 | 20 | 20.48 | 18.98 | 118.1 | 107.5 |
 | vco_tail | XM1 | 99.84 | 20 | 20.47 | 18.97 | 118 | 107.4 |
-| vco_varactor | XM1 XM2 | 79.89 | 16 | 16.68 | 15.18 | 96.56 | 85.97 |
-| vco_varactor | XM3 XM4 | 4.00 | 2 | 1.36 | 0.76 | 9.36 | 4.76 |
+| vco_varactor | XM1 XM2 | 50.00 | 10 | 11 | 9.5 | 64.4 | 53.8 |
+| vco_varactor | XM3 XM4 | 8.00 | 2 | 2.72 | 1.52 | 17.36 | 8.76 |
 | vco_varactor | XM5 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
-| vco_varactor | XM6 XM8 | 0.50 | 1 | 0.17 | 0.17 | 1.68 | 1.68 |
-| vco_varactor | XM7 XM9 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
+| vco_varactor | XM6 XM8 XM10 XM11 XM12 | 0.50 | 1 | 0.17 | 0.17 | 1.68 | 1.68 |
+| vco_varactor | XM7 XM9 XM13 XM14 XM15 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
+| vco_varactor_edge | XM1 | 10.00 | 2 | 3.4 | 1.9 | 21.36 | 10.76 |
+| vco_varactor_edge | XM2 XM4 XM6 XM8 XM10 | 0.50 | 1 | 0.17 | 0.17 | 1.68 | 1.68 |
+| vco_varactor_edge | XM3 XM5 XM7 XM9 XM11 | 1.00 | 1 | 0.34 | 0.34 | 2.68 | 2.68 |
 | vco_bank_unit | XM1 | 29.94 | 6 | 7.186 | 5.689 | 42.8 | 32.22 |
 | vco_bank_unit | XM2 XM3 | 0.50 | 1 | 0.17 | 0.17 | 1.68 | 1.68 |
 | vco_bank_unit | XM4 XM5 | 0.30 | 1 | 0.102 | 0.102 | 1.28 | 1.28 |

@@ -127,6 +127,27 @@ def wide_space_violations(layout, cell, rule):
     return pairs.count()
 
 
+def subcircuit_ports(path, name):
+    """Ports of a subcircuit in a SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise LayoutError(f"{path}: no subcircuit {name}")
+
+
+def unlabelled_ports(layout, cell, ports):
+    """Ports with no text label anywhere in the top cell's own shapes."""
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    return [port for port in ports if port not in labels]
+
+
 def check(layout, cell):
     figures = {"lu_b_violations": latchup_violations(layout, cell)}
     wide = 0
@@ -143,10 +164,16 @@ def main(argv=None):
         allow_abbrev=False)
     parser.add_argument("gds", help="layout to check")
     parser.add_argument("--cell", help="top cell (default: the only one)")
+    parser.add_argument("--netlist", help="netlist of the same cell, whose ports the layout must label")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            missing = unlabelled_ports(layout, cell, subcircuit_ports(args.netlist, cell.name))
+            if missing:
+                raise LayoutError(f"{args.gds}: ports of the netlist with no label in {cell.name}: "
+                                  + " ".join(missing))
         figures = check(layout, cell)
     except LayoutError as error:
         print(f"ctank.kit_rules: error: {error}", file=sys.stderr)

@@ -147,3 +147,20 @@ def test_empty_cell_fails(tmp_path):
     result.write(str(path))
     with pytest.raises(kit_rules.LayoutError, match="empty"):
         kit_rules.load(path)
+
+
+def test_netlist_ports_must_be_labelled(tmp_path, capsys):
+    result, top = layout(tie())
+    top.shapes(result.layer(8, 25)).insert(db.Text("A", db.Trans(0, 0)))
+    path = tmp_path / "case.gds"
+    result.write(str(path))
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt top A\n.ends\n")
+    assert kit_rules.main([str(path), "--netlist", str(netlist)]) == 0
+    netlist.write_text(".subckt top A B\n.ends\n")
+    assert kit_rules.main([str(path), "--netlist", str(netlist)]) == 1
+    assert "no label in top: B" in capsys.readouterr().err
+    netlist.write_text(".subckt other A\n.ends\n")
+    assert kit_rules.main([str(path), "--netlist", str(netlist)]) == 1
+    assert "no subcircuit top" in capsys.readouterr().err
+    assert kit_rules.main([str(path), "--netlist", str(tmp_path / "none.spice")]) == 1

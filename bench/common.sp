@@ -19,7 +19,10 @@ vkn kn 0 pwl(0 0 {tkick} 0 {tkick+0.2n} -0.9)
 ck1 kp outp 2f
 ck2 kn outn 2f
 
-x1 vdd 0 outp outn vtune b0 b1 b2 pd iref vref vco
+* the macro's blocks at the top level, so that the drawn core is x1 and its inner nets can
+* be probed as x1.NET; the macro's ground is VSS
+.include ../ip/vco_blocks.sp
+vgnd vss 0 0
 
 * next-stage loads
 xl1 outp 0 cap_cmim w=5.77u l=5.77u

@@ -22,7 +22,7 @@ rpd pdx pd 50
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5p 560n
+tran 10p 620n
 wrdata step.txt v(outp) v(outn)
 .endc
 .end

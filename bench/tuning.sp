@@ -39,7 +39,7 @@ rpd pdx pd 50
 set worst = 0
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vref) v(x1.x1.x2.gp) v(x1.x1.x2.gn)
+save v(outp) v(outn) v(vref) v(x1.x2.gp) v(x1.x2.gn)
 foreach run 0 1
   alterparam upper=$run
   reset
@@ -48,7 +48,7 @@ foreach run 0 1
   wrdata $record v(outp) v(outn)
 
   * varactor gates against VREF in the last 20 ns before each code step
-  let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2 - v(vref)
+  let vgate = (v(x1.x2.gp)+v(x1.x2.gn))/2 - v(vref)
   let stop = 260n
   while stop < 891n
     let start = stop - 20n

@@ -21,14 +21,14 @@ rpd pdx pd 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vref) v(x1.x1.x2.gp) v(x1.x1.x2.gn) v(x1.x1.x2.hb)
-tran 5p 320n
+save v(outp) v(outn) v(vref) v(x1.x2.gp) v(x1.x2.gn) v(x1.x2.hb)
+tran 10p 320n
 wrdata wakeup.txt v(outp) v(outn)
 
 * varactor bias bypass: release after PD, and the gates' mean offset from VREF after it
-meas tran t_release when v(x1.x1.x2.hb)=0.5 rise=1
+meas tran t_release when v(x1.x2.hb)=0.5 rise=1
 let bypass_release_ns = (t_release - 20n)*1e9
-let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2 - v(vref)
+let vgate = (v(x1.x2.gp)+v(x1.x2.gn))/2 - v(vref)
 meas tran vgate_mean avg vgate from=270n to=320n
 let vgate_offset_mv = abs(vgate_mean)*1000
 print bypass_release_ns vgate_offset_mv

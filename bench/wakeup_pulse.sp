@@ -27,14 +27,14 @@ ck4 kn2 outn 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vref) v(x1.x1.x2.gp) v(x1.x1.x2.gn) v(x1.x1.x2.hb)
-tran 5p 600n
+save v(outp) v(outn) v(vref) v(x1.x2.gp) v(x1.x2.gn) v(x1.x2.hb)
+tran 10p 600n
 wrdata wakeup_pulse.txt v(outp) v(outn)
 
 * varactor bias bypass after the pulse: its release, and the gates' mean offset from VREF after it
-meas tran t_release when v(x1.x1.x2.hb)=0.5 rise=1 from=300n
+meas tran t_release when v(x1.x2.hb)=0.5 rise=1 from=300n
 let bypass_release_ns = (t_release - 300n)*1e9
-let vgate = (v(x1.x1.x2.gp)+v(x1.x1.x2.gn))/2 - v(vref)
+let vgate = (v(x1.x2.gp)+v(x1.x2.gn))/2 - v(vref)
 meas tran vgate_mean avg vgate from=560n to=600n
 let vgate_offset_mv = abs(vgate_mean)*1000
 print bypass_release_ns vgate_offset_mv

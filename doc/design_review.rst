@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 concerns the sequencer, which is not built yet.
+The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 concerns the sequencer, which is not built yet. Rows F1 to F10 come from a review of the first circuit; F6 and F10 concern the datasheet and the model, which are not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,4 @@ The plan was read against the specification before any circuit was drawn. Each f
      - high
      - The sequencer is not built yet. Its description carries the rule that READY must be low from any power-up state, by a power-on reset of its own, and a reset test from unknown flop states.
      - not built yet (listed in signoff/pending)
+@@FROWS@@

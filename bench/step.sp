@@ -2,7 +2,7 @@
 .include ../ip/vco.sp
 .include common.sp
 
-.param trel=20n tkick={trel+2n} tstep=280n dvref=0.09
+.param trel=20n tkick={trel+2n} tstep=360n dvref=0.09
 
 vsup vs 0 pulse({vdd-0.0125} {vdd+0.0125} 0 1n 1n 4n 10n)
 
@@ -22,7 +22,7 @@ rpd pdx pd 50
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 10p 620n
+tran 10p 700n
 wrdata step.txt v(outp) v(outn)
 .endc
 .end

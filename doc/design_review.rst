@@ -92,4 +92,43 @@ The plan was read against the specification before any circuit was drawn. Each f
      - high
      - The sequencer is not built yet. Its description carries the rule that READY must be low from any power-up state, by a power-on reset of its own, and a reset test from unknown flop states.
      - not built yet (listed in signoff/pending)
-@@FROWS@@
+   * - F1
+     - amplitude_mismatch ran its 16 seeds at tt only, while the specification asks for the amplitude under mismatch at every corner.
+     - medium
+     - `make mismatch` runs the same 16 seeds at slow and fast on the extracted core (bench/mismatch.toml), outside CI. doc/mismatch.rst keeps every sample.
+     - `make mismatch`, doc/mismatch.rst
+   * - F2
+     - Pushing was measured at bank code 3 only, while codes 0 and 7 put the least and the most of the bank in the tank.
+     - medium
+     - `make crossings` also runs the pushing bench at codes 0 and 7 at tt, slow and fast (bench/pushing_codes.toml).
+     - `make crossings`, doc/crossings.rst
+   * - F3
+     - The Leeson estimate left out the amplitude loop, whose detector, replica and amplifier noise moves the tail current and so the frequency.
+     - medium
+     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. The term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −120 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
+     - pnoise at every corner
+   * - F4
+     - The sign-off took 257 CPU-min in a loaded clean-clone run, with tuning at 27 minutes a corner against a 15-minute limit for one run, before extraction.
+     - high
+     - Transient settings from a recorded study (doc/transient_settings.rst): trap at 5 ps for frequency, 10 ps for amplitude and time. A code change re-biases the varactor gates, so tuning is two wake-ups with the code stepped while running. Shorter osc, pushing, wake-up and step runs. The extracted core is simplified before simulation (fingers merged, resistor segments joined, couplings under 1 fF lumped), which took its cost from about seven times the schematic's to about the same.
+     - README CPU table from a clean-clone CI run under /usr/bin/time
+   * - F5
+     - The core's wire loads would have stayed in vco_core once it was drawn, so the extracted netlist would carry them twice.
+     - medium
+     - The wire loads left vco_core. The run from the core's straps to the off-core coil is an estimated 10 fF a side in ip/vco_blocks.sp. Every bench simulates the extracted core.
+     - core_fmax, tuning and pushing on the extracted core at every corner
+   * - F7
+     - READY counted from amplitude settling alone could rise while the varactor bypass is still closed, and after the release the gates keep a few millivolts of offset that relax over microseconds.
+     - medium
+     - The wakeup bench prints the bypass release and the gates' mean offset after it at every corner, for the sequencer's count and the datasheet's frequency tail.
+     - wakeup at every corner (printed figures)
+   * - F8
+     - The varactor gates are held by 4 Mohm and about 2 pF, so above about 20 kHz the tuning gain fell to 0.61 of its static value at VTUNE 0.2 V.
+     - high
+     - Coupling of four 24 um cap_cmim a side (about 6.8 times the varactor's largest capacitance), a 50 um² varactor, and the bypass rescaled to the 4 pF gate node (8 um switches, 2.5 kohm). The tune_ac bench gives at least 0.879 (slow) against the project's own row of 0.85.
+     - tune_ac (tuning_gain_at_loop_rates) at every corner; varactor_bias_settled
+   * - F9
+     - The release delay's node was reset through a diode to about V_T, so after a short power-down pulse the bypass released early.
+     - medium
+     - An NMOS switch on PD empties the delay node to VSS. The wakeup_pulse bench prints the release and the gates' mean offset after it, with the project's own row of 10 mV.
+     - wakeup_pulse (varactor_bias_after_pulse) at every corner

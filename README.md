@@ -26,7 +26,7 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
 
 doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds. The core measures @@AREA@@ um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
 
-layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
+layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The pair's drain wiring is symmetric under a half turn about the centre rather than mirrored, and the extraction gives OUTP 141.2 fF and OUTN 145.1 fF of wiring capacitance, a difference of about 0.2 % of the tank capacitance on each side. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
 
 The sign-off simulates Magic's extraction of the core after `python3 -m ctank.simplify`, which merges parallel transistor fingers, joins resistor segments and lumps wire couplings under 1 fF to ground. The note on the cost of the extracted core gives the reasons and the effect on frequency (−0.05 %).
 

@@ -29,7 +29,7 @@ save v(outp) v(outn)
 foreach run 0 1 2
   alterparam point=$run
   reset
-  tran 5p 590n
+  tran 5p 591n
   set record = "pushing_{$run}.txt"
   wrdata $record v(outp) v(outn)
 end

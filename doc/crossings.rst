@@ -32,9 +32,18 @@ power-down current (pd), uA                  at most 2     0.861   1.469   0.816
 tuning gain at 1 MHz (tune_ac)               at least 0.85 0.852   0.917   0.875   0.939
 ===========================================  ============  ======  ======  ======  =======
 
-The band edges are tightest where process and passives pull apart: ff with wcs passives still reaches 2.541 GHz at code 0, and ss with bcs passives reaches 2.304 GHz at code 7. The tuning gain at loop rates is lowest with bcs passives, whose smaller coupling capacitors give 0.852 at ss. At ff with wcs passives the bypass releases 237 ns after PD, 5 ns before the first window of the tuning bench and 17 ns inside the final window of the osc bench, so both still measure while the release settles; the gates' offset there stayed at 1.85 mV.
+The band edges are tightest where process and passives pull apart: ff with wcs passives still reaches 2.541 GHz at code 0, and ss with bcs passives reaches 2.304 GHz at code 7. The tuning gain at loop rates is lowest with bcs passives, whose smaller coupling capacitors give 0.852 at ss. At ff with wcs passives the bypass releases 237 ns after PD, 5 ns before the first window of the tuning bench and 17 ns inside the final window of the osc bench, so both still measure while the release settles. The gates' offset there stayed at 1.85 mV.
 
 Pushing at codes 0 and 7
 ------------------------
 
-@@PUSHCODES@@
+The pushing bench ran at bank codes 0 and 7 at tt, slow and fast with `signoff run -j 2 bench/pushing_codes.toml` at the same commit. Its deck then ended exactly at the end of its last window, so the post-processing refused the window as lying outside the record and the run printed no figure. The figures below come from the same records with `python3 -m ctank.post pushing` and the last window ending at 589.99 ns in place of 590 ns; the deck now runs 1 ns longer. Pushing is the largest frequency change per volt between the three supplies at VTUNE 0.2, 0.6 and 1.0 V.
+
+=============  ==========  ====  ====  ====
+code           limit       tt    slow  fast
+=============  ==========  ====  ====  ====
+0, MHz/V       at most 25  0.53  2.65  1.01
+7, MHz/V       at most 25  3.40  2.74  1.35
+=============  ==========  ====  ====  ====
+
+Every code stays far inside the specification's 25 MHz/V and also inside the stretch goal of 10 MHz/V.

@@ -25,7 +25,7 @@ rpd pdx pd 50
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) i(vsense)
-tran 5p 300n
+tran 10p 300n
 wrdata osc.txt v(outp) v(outn) i(vsense)
 .endc
 .end

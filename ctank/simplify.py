@@ -30,10 +30,10 @@ def value(text):
     return float(mantissa) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
 
 
-def _transistor(words):
-    name, drain, gate, source, body, model = words[:6]
+def _parameters(name, words):
+    """key=value words of a device line, with w and l required."""
     parameters = {}
-    for word in words[6:]:
+    for word in words:
         key, separator, text = word.partition("=")
         if not separator:
             raise NetlistError(f"{name}: parameter {word!r} has no value")
@@ -41,8 +41,13 @@ def _transistor(words):
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"{name}: no {key}")
+    return parameters
+
+
+def _transistor(words):
+    name, drain, gate, source, body, model = words[:6]
     return dict(name=name, drain=drain, gate=gate, source=source, body=body, model=model,
-                parameters=parameters)
+                parameters=_parameters(name, words[6:]))
 
 
 def lump(lines, ground, floor=COUPLING_FLOOR):
@@ -130,17 +135,8 @@ def merge(lines):
 def _resistor(words):
     if len(words) < 5 or words[0][0].upper() != "X" or words[4].lower() not in RESISTORS:
         return None
-    parameters = {}
-    for word in words[5:]:
-        key, separator, text = word.partition("=")
-        if not separator:
-            raise NetlistError(f"{words[0]}: parameter {word!r} has no value")
-        parameters[key.lower()] = text
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise NetlistError(f"{words[0]}: no {key}")
     return dict(name=words[0], ends=[words[1], words[2]], body=words[3], model=words[4],
-                parameters=parameters)
+                parameters=_parameters(words[0], words[5:]))
 
 
 def join_segments(lines):

@@ -407,6 +407,24 @@ proc varactor::spine {net x} {
 
 # one row of single-finger logic devices: nmos on a ptap strip, pmos in a well over an ntap strip,
 # every other pin rises to a metal3 track above the row
+# one single-finger device of a logic row: its rail side strapped down to the row's tie strip,
+# its other side and its gate dropped to their tracks
+proc varactor::row_device {tag entry model rail x y y0} {
+    lassign $entry name w d g s
+    device $tag$name $model $x $y w $w l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
+    foreach label {D S} net [list $d $s] {
+        lassign [pin $tag$name $label] px py
+        if {$net eq $rail} {
+            rect m1 [expr {$px - 0.13}] [expr {$y0 + 0.3}] [expr {$px + 0.13}] $py
+        } else {
+            drop $net $px $py
+        }
+    }
+    lassign [pin $tag$name G] gx gy
+    rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.93}] [expr {$gy + 0.08}]
+    drop $g [expr {$gx + 0.8}] $gy
+}
+
 proc varactor::row {tag x0 y0 xstart nmos pmos nets} {
     variable tracks
     set k 0
@@ -417,19 +435,7 @@ proc varactor::row {tag x0 y0 xstart nmos pmos nets} {
 
     set x $xstart
     foreach entry $nmos {
-        lassign $entry name w d g s
-        device $tag$name sg13_lv_nmos $x [expr {$y0 + 1.0}] w $w l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
-        foreach label {D S} net [list $d $s] {
-            lassign [pin $tag$name $label] px py
-            if {$net eq "VSS"} {
-                rect m1 [expr {$px - 0.13}] [expr {$y0 + 0.3}] [expr {$px + 0.13}] $py
-            } else {
-                drop $net $px $py
-            }
-        }
-        lassign [pin $tag$name G] gx gy
-        rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.93}] [expr {$gy + 0.08}]
-        drop $g [expr {$gx + 0.8}] $gy
+        row_device $tag $entry sg13_lv_nmos VSS $x [expr {$y0 + 1.0}] $y0
         set x [expr {$x + 1.8}]
     }
     tie_strip $x0 $y0 [expr {$x - 0.6}] [expr {$y0 + 0.6}] p
@@ -437,19 +443,7 @@ proc varactor::row {tag x0 y0 xstart nmos pmos nets} {
     set well [expr {$x + 0.2}]
     set x [expr {$well + 0.3}]
     foreach entry $pmos {
-        lassign $entry name w d g s
-        device $tag$name sg13_lv_pmos $x [expr {$y0 + 0.7}] w $w l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0 viagate 0
-        foreach label {D S} net [list $d $s] {
-            lassign [pin $tag$name $label] px py
-            if {$net eq "VDD"} {
-                rect m1 [expr {$px - 0.13}] [expr {$y0 + 0.3}] [expr {$px + 0.13}] $py
-            } else {
-                drop $net $px $py
-            }
-        }
-        lassign [pin $tag$name G] gx gy
-        rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.93}] [expr {$gy + 0.08}]
-        drop $g [expr {$gx + 0.8}] $gy
+        row_device $tag $entry sg13_lv_pmos VDD $x [expr {$y0 + 0.7}] $y0
         set x [expr {$x + 2.0}]
     }
     set xend [expr {$x + 1.0}]

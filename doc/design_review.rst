@@ -105,12 +105,12 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - F3
      - The Leeson estimate left out the amplitude loop, whose detector, replica and amplifier noise moves the tail current and so the frequency.
      - medium
-     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. The term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −120 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
+     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. The term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −121 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
      - pnoise at every corner
    * - F4
      - The sign-off took 257 CPU-min in a loaded clean-clone run, with tuning at 27 minutes a corner against a 15-minute limit for one run, before extraction.
      - high
-     - Transient settings from a recorded study (doc/transient_settings.rst): trap at 5 ps for frequency, 10 ps for amplitude and time. A code change re-biases the varactor gates, so tuning is two wake-ups with the code stepped while running. Shorter osc, pushing, wake-up and step runs. The extracted core is simplified before simulation (fingers merged, resistor segments joined, couplings under 1 fF lumped), which took its cost from about seven times the schematic's to about the same.
+     - Transient settings from a recorded study (doc/transient_settings.rst): trap at 5 ps for frequency, 10 ps for amplitude and time. A code change re-biases the varactor gates, so tuning is two wake-ups with the code stepped while running. Shorter osc, pushing, wake-up and step runs. The extracted core is simplified before simulation (fingers merged, resistor segments joined, couplings under 1 fF lumped), which took the core bench from about seven times the schematic's cost to about 1.3 times.
      - README CPU table from a clean-clone CI run under /usr/bin/time
    * - F5
      - The core's wire loads would have stayed in vco_core once it was drawn, so the extracted netlist would carry them twice.

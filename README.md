@@ -4,7 +4,7 @@ copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, fo
 
 Every transistor is sized from one inversion-level model, the unified current-based model of Galup-Montoro and Schneider ("Resizing Rules for the Reuse of MOS Analog Designs", section "MOSFET model"), fitted to sg13_lv at each corner by `ctank`. The amplitude set point is a resistor ratio times VREF, compared through a replica detector with the same input network, so the tank common mode, V_GS and most of the temperature drift cancel.
 
-The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's generators, and every bench simulates its extracted netlist. The varactors are coupled to the tank through about 6.8 times their largest capacitance, so that above the 9 kHz pole-zero pair of their megohm bias the tuning gain keeps at least 0.85 of its static value. Their gates are tied to VREF in power-down, for about 190 ns after release, and for about 45 ns after any change of the bank code.
+The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's generators, and every bench simulates its extracted netlist. The varactors are coupled to the tank through about 6.8 times their largest capacitance, so that above the 9 kHz pole-zero pair of their megohm bias the tuning gain keeps at least 0.85 of its static value. Their gates are tied to VREF in power-down, for about 200 ns after release at tt, and for about 45 ns after any change of the bank code.
 
 ```
       VDD ──┬─ PD switch ─ vco_tail ◄─ RC ◄─ VEA ◄─ vco_ea ◄─┬─ VPK ─┐
@@ -18,13 +18,58 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from `signoff run` in the clean-clone CI run of commit d6dee40 (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/vco.toml with only the items of signoff/pending open), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout) and the detector, error amplifier and bias are their schematics. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same circuit. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+
+| Row | Limit | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
+|---|---|---|---|---|---|---|---|---|
+| lowest frequency | at most 2.36 | 2.133 | 2.202 | 2.273 | 2.130 | 2.201 | 2.275 | GHz |
+| highest frequency | at least 2.52 | 2.619 | 2.698 | 2.770 | 2.573 | 2.651 | 2.726 | GHz |
+| widest gap in 2.36 to 2.52 GHz | 0 | 0 | 0 | 0 | 0 | 0 | 0 | MHz |
+| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | 2.28 | 3.01 | 1.82 | 1.74 | 2.46 | 1.30 | MHz/V |
+| core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | 2.627 | 2.693 | 2.757 | 2.582 | 2.653 | 2.721 | GHz |
+| smallest Vpp over bank codes and VTUNE | at least 0.68 | 0.775 | 0.774 | 0.785 | 0.785 | 0.777 | 0.787 | V |
+| largest Vpp over bank codes and VTUNE | at most 0.92 | 0.820 | 0.792 | 0.798 | 0.829 | 0.795 | 0.801 | V |
+| varactor gate mean against VREF, tuning (project's own) | at most 10 | 10.69 | 5.15 | 7.39 | 9.60 | 5.21 | 7.78 | mV |
+| function, differential Vpp (osc) | 0.68 to 0.92 | | | | 0.795 | 0.797 | 0.802 | V |
+| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | 0.735 to 0.866 | | V |
+| supply current while running | at most 4 | | | | | 0.93 | | mA |
+| power-down current | at most 2 | | | | | | 1.47 | uA |
+| error amplifier phase margin | at least 50 | | | | 87.8 | 86.9 | 84.6 | deg |
+| overshoot after a 10 % set-point step | at most 15 | | | | 11.9 | 1.4 | 0.8 | % |
+| wake-up, PD release to amplitude within 10 % | at most 250 | | | | 45 | 95 | 110 | ns |
+| wake-up 2 us after the supply rises (project's own) | at most 250 | | | | 151 | 52 | 90 | ns |
+| wake-up after a 50 ns PD pulse (project's own) | at most 250 | | | | 60 | 81 | 92 | ns |
+| varactor gate mean after a 50 ns PD pulse (project's own) | at most 10 | | | | 3.52 | 3.47 | 5.61 | mV |
+| tuning gain at 1 MHz against static, worst VTUNE (project's own) | at least 0.85 | 0.879 | 0.893 | 0.894 | | | | |
+| phase noise at 1 MHz, estimate with the amplitude loop (stretch) | at most −118 | | | | −99.3 | −90.3 | −88.2 | dBc/Hz |
+
+The tuning gain at loop rates is an .ac of vco_varactor alone from its schematic, as the design review asks, so it has a schematic column only. The schematic tuning bench gave 10.69 mV of varactor gate offset at slow, over the project's own 10 mV row, where the extracted core, which the sign-off judges, gives 9.60 mV. At slow the bypass releases 239 ns after PD on the extracted core, 4 ns into the first window of the tuning bench, so the first point of each run is measured while the release settles; the worst offset lies within 0.4 mV of its row there.
+
+![osc bench at tt: frequency, differential swing and supply current against time](doc/osc_tt.png)
+
+doc/osc_tt.png is written by `make osc` from the osc bench at tt on the extracted core: PD is released at 20 ns, the swing overshoots while the amplitude loop takes over from the start preset, it settles at 0.80 V, and the bypass release near 217 ns adds a small step. The bench runs at 10 ps steps, so its frequency reads about 0.2 % low.
+
+Printed figures of the same run, which no row judges:
+
+| Figure | slow | tt | fast | Unit |
+|---|---|---|---|---|
+| varactor bypass release after PD (wakeup) | 239 | 197 | 159 | ns |
+| varactor gate mean after the release (wakeup) | 3.73 | 3.49 | 6.05 | mV |
+| varactor bypass release after a 50 ns PD pulse (wakeup_pulse) | 239 | 197 | 159 | ns |
+| pole and zero of the varactor bias (tune_ac, schematic) | 5.2, 6.0 | 8.5, 9.5 | 14.3, 16.0 | kHz |
+| Leeson estimate of the core and tank alone at 1 MHz (pnoise) | −120.5 | −118.4 | −117.4 | dBc/Hz |
+| the amplitude loop's term at 1 MHz, open-loop bound (pnoise) | −99.3 | −90.3 | −88.2 | dBc/Hz |
+| frequency against VEA (pnoise) | 52 | 126 | 140 | MHz/V |
+
+A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 15 us (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst.
+
+Not measured yet, and listed in signoff/pending: READY after the amplitude has settled (the sequencer is not built), the Verilog-A model's frequency and wake-up errors, the sequencer's logic and reset tests, and its flow's slack and violations. The model's and the logic's planted faults, the characterisation and the datasheet are not built either.
 
 ## Layout
 
 ![layout of vco_core](doc/vco_core_layout.png)
 
-doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds. The core measures @@AREA@@ um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
+doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds. The core measures 70,608 um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
 
 layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The pair's drain wiring is symmetric under a half turn about the centre rather than mirrored, and the extraction gives OUTP 141.2 fF and OUTN 145.1 fF of wiring capacitance, a difference of about 0.2 % of the tank capacitance on each side. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
 
@@ -95,4 +140,21 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 
 ## CPU time
 
-@@CPU@@
+The whole of `.ci/run` in a clean clone of commit d6dee40, with an empty HOME and CI=true, took 7,952 CPU-s of user time (132.5 CPU-min) and 42 s of system time under /usr/bin/time, and 19.8 minutes of wall time on 8 cores, with no other work on the machine. pytest took 7 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; they add up to 7,938 s. The longest run, tuning at slow, took 13.4 minutes.
+
+| Bench | Simulated, step | slow | tt | fast |
+|---|---|---|---|---|
+| osc | 300 ns, 10 ps | 75 s | 78 s | 82 s |
+| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 80 s at most, 1,221 s in all | |
+| tuning | 2 × 891 ns, 5 ps | 803 s | 780 s | 784 s |
+| pushing | 3 × 591 ns, 5 ps | 787 s | 782 s | 802 s |
+| step | 700 ns, 10 ps | 169 s | 169 s | 188 s |
+| wakeup | 320 ns, 10 ps | 79 s | 80 s | 85 s |
+| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 108 s | 115 s | 114 s |
+| wakeup_pulse | 600 ns, 10 ps | 160 s | 170 s | 185 s |
+| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 5 s | 3 s |
+| pd | 300 ns at 100 ps steps | | | 6 s |
+| core (signoff/core.toml) | 120 ns, 5 ps | 35 s | 35 s | 34 s |
+| faults: pd with the detector mirror fault, layout rebuilt with the pair fault | | | | 7 s and 5 s |
+
+A running whole-macro transient on the extracted core costs about 0.44 CPU-s per simulated ns at 5 ps and 0.25 at 10 ps on this machine with every core busy. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 70 minutes of wall time.

@@ -94,15 +94,7 @@ def latchup_violations(layout, cell, reach_um=LATCHUP_REACH_UM):
     n_plus = (active - implant) - well
     ties = (active & implant) - well
 
-    if ties.is_empty():
-        far = n_plus
-    else:
-        reach = _circle(reach_um / layout.dbu)
-        near = db.Region()
-        for tie in ties.each():
-            near.insert(tie.minkowski_sum(reach, False))
-        near.merge()
-        far = n_plus - near
+    far = n_plus - ties.minkowski_sum(_circle(reach_um / layout.dbu))
     far.merge()
     return far.count()
 

@@ -105,7 +105,7 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - F3
      - The Leeson estimate left out the amplitude loop, whose detector, replica and amplifier noise moves the tail current and so the frequency.
      - medium
-     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. The term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −121 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
+     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. In the CI run of the README's results (extracted core) the term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −121 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
      - pnoise at every corner
    * - F4
      - The sign-off took 257 CPU-min in a loaded clean-clone run, with tuning at 27 minutes a corner against a 15-minute limit for one run, before extraction.
@@ -125,7 +125,7 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - F8
      - The varactor gates are held by 4 Mohm and about 2 pF, so above about 20 kHz the tuning gain fell to 0.61 of its static value at VTUNE 0.2 V.
      - high
-     - Coupling of four 24 um cap_cmim a side (about 6.8 times the varactor's largest capacitance), a 50 um² varactor, and the bypass rescaled to the 4 pF gate node (8 um switches, 2.5 kohm). The tune_ac bench gives at least 0.879 (slow) against the project's own row of 0.85.
+     - Coupling of four 24 um cap_cmim a side (about 6.8 times the varactor's largest capacitance), a 50 um² varactor, and the bypass rescaled to the 4 pF gate node (8 um switches, 2.5 kohm). The tune_ac bench (schematic of vco_varactor) gives at least 0.879 (slow) in the CI run of the README's results, against the project's own row of 0.85.
      - tune_ac (tuning_gain_at_loop_rates) at every corner; varactor_bias_settled
    * - F9
      - The release delay's node was reset through a diode to about V_T, so after a short power-down pulse the bypass released early.

@@ -1,22 +1,20 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from ctank import kit, sizing
+from ctank.simplify import NUMBER, SUFFIXES
 
 NETLISTS = sizing.ROOT / "ip"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PARAMETERS = ("w", "l", "ng", "as", "ad", "ps", "pd")
 SCALES = {"as": 1e12, "ad": 1e12}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15}
 TOLERANCE = 0.01
 
 
 def number(text):
     """SI value of a SPICE number, and half a unit of its last printed digit in the same scale."""
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    match = NUMBER.match(text.lower())
     if not match:
         raise ValueError(f"unparsed number {text!r}")
     mantissa, suffix = match.groups()

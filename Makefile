@@ -6,7 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all osc test pytest signoff sizing layout extract layout_plot mismatch crossings clean
+.PHONY: all osc test pytest signoff sizing layout extract layout_plot mismatch crossings clean seq
+
+include model/rules.mk flow/rules.mk rtl/rules.mk
 
 all: osc
 
@@ -26,7 +28,7 @@ test: pytest signoff
 pytest: $(VENV)/stamp
 	python -m pytest -q
 
-signoff: $(VENV)/stamp extract
+signoff: $(VENV)/stamp extract model $(RTL_BUILD)/vco_seq.vvp $(RTL_BUILD)/vco_seq_routed.sp
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
@@ -57,6 +59,11 @@ mismatch: $(VENV)/stamp extract
 crossings: $(VENV)/stamp extract
 	signoff run bench/crossings.toml; status=$$?; \
 	signoff run bench/pushing_codes.toml || status=1; exit $$status
+
+# the sequencer's command bench: reset test in Icarus, then the self-checking bench around the model
+seq: $(VENV)/stamp model $(RTL_BUILD)/vco_seq.vvp
+	$(MAKE) -s seq_reset
+	python -m ctank.seq_bench
 
 sizing: $(VENV)/stamp
 	python -m ctank.sizing

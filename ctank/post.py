@@ -236,10 +236,14 @@ def wakeup(args, folder):
 
     # READY against the settled amplitude
     if "v(ready)" in wave:
-        if args.vdd is None:
-            raise InputError(f"{wave.path} has v(ready), so --vdd is needed")
+        supply = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if supply is None:
+            raise InputError(f"{wave.path} has v(ready): set SIGNOFF_VDD or give --vdd")
+        try:
+            half = _positive(str(supply)) / 2
+        except argparse.ArgumentTypeError as error:
+            raise InputError(f"supply: {error}") from None
         ready = wave["v(ready)"]
-        half = args.vdd / 2
         if np.interp(release, wave.time, ready) >= half:
             raise MeasureError("READY is already high at PD release")
         rises = measure.rising_crossings(wave.time, ready, half)
@@ -372,7 +376,7 @@ def _parser():
     sub.add_argument("--release-ns", type=_not_negative, required=True,
                      help="PD release time in ns")
     sub.add_argument("--final-ns", type=_positive, required=True, help="final window in ns")
-    sub.add_argument("--vdd", type=_positive, help="supply in V, needed with v(ready)")
+    sub.add_argument("--vdd", type=_positive, help="supply in V for v(ready) (default: $SIGNOFF_VDD)")
     sub.add_argument("--file", default="wakeup.txt", help="record in the run folder (default wakeup.txt)")
 
     sub = bench("pnoise", "pnoise_*.txt: Leeson estimate from the tank and the core's .noise")

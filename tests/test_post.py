@@ -383,6 +383,18 @@ def test_wakeup_without_ready(tmp_path, capsys):
     assert figures["t_wake_ns"] == pytest.approx(SETTLE_NS - 20, abs=0.5)
 
 
+def test_wakeup_ready_supply_from_environment(tmp_path, capsys, monkeypatch):
+    wakeup_file(tmp_path, ready_ns=100.0)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    code, figures, _ = run(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys)
+    assert code == 0
+    assert figures["ready_margin_ns"] == pytest.approx(100.0 - SETTLE_NS, abs=0.5)
+
+    # a supply well above READY's high level puts the threshold out of its reach
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    fails(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys, "never rises")
+
+
 @pytest.mark.parametrize("ready_ns", [100.0, 60.0])
 def test_wakeup_ready_margin(tmp_path, capsys, ready_ns):
     wakeup_file(tmp_path, ready_ns=ready_ns)
@@ -392,10 +404,13 @@ def test_wakeup_ready_margin(tmp_path, capsys, ready_ns):
     assert figures["ready_margin_ns"] == pytest.approx(ready_ns - SETTLE_NS, abs=0.5)
 
 
-def test_wakeup_failures(tmp_path, capsys):
+def test_wakeup_failures(tmp_path, capsys, monkeypatch):
     wakeup_file(tmp_path, ready_level=0.0)
     fails(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys, "never rises")
-    fails(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys, "--vdd is needed")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    fails(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys, "set SIGNOFF_VDD or give --vdd")
+    monkeypatch.setenv("SIGNOFF_VDD", "-1.2")
+    fails(["wakeup", "--dir", str(tmp_path)] + WAKE, capsys, "not positive")
     wakeup_file(tmp_path, ready_level=1.2)
     fails(["wakeup", "--dir", str(tmp_path), "--vdd", "1.2"] + WAKE, capsys, "already high")
     wakeup_file(tmp_path)

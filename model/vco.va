@@ -6,7 +6,7 @@ inout OUTP, OUTN, VDD, VSS, VTUNE, B0, B1, B2, PD, IREF, VREF, ENV;
 electrical OUTP, OUTN, VDD, VSS, VTUNE, B0, B1, B2, PD, IREF, VREF, ENV;
 electrical coil, pdf, det, dcm, rec, ea1, ea2, gate;
 
-// defaults: the tt fit, typed from model_parameters.txt of `signoff sim build/model/model.toml model --corner tt`
+// defaults: the tt fit, typed from the model_parameters.txt that `signoff sim signoff/vco.toml model --corner tt` writes
 // coil, as ip/vco_ind.sp
 parameter real l = 2e-09 from (0:inf);
 parameter real rl = 2.56 from [0:inf);

@@ -42,8 +42,13 @@ set antenna [check_antennas]
 
 set block [ord::get_db_block]
 set cells 0
+set cell_area 0.0
 foreach instance [$block getInsts] {
-    if {[[$instance getMaster] getType] ne "CORE_SPACER"} { incr cells }
+    set master [$instance getMaster]
+    if {[$master getType] ne "CORE_SPACER"} {
+        incr cells
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight]}]
+    }
 }
 set core [$block getCoreArea]
 set micron [$block getDbUnitsPerMicron]
@@ -55,4 +60,5 @@ puts $figures [format "hold_slack_ns = %.4f" $hold]
 puts $figures "violations = [expr {$drc + $antenna}]"
 puts $figures "cells = $cells"
 puts $figures [format "area_um2 = %.1f" $area]
+puts $figures [format "cell_area_um2 = %.1f" [expr {$cell_area / $micron / $micron}]]
 close $figures

@@ -22,6 +22,6 @@ flow_report: $(FLOW_RESULTS)/6_final.odb flow/report.tcl
 	rm -f $(FLOW_REPORTS)/figures.txt
 	$(FLOW_MAKE) run RUN_SCRIPT=$(CURDIR)/flow/report.tcl RUN_LOG_NAME_STEM=report >/dev/null 2>&1 \
 		|| { tail -n 20 $(FLOW_BUILD)/logs/ihp-sg13g2/vco_seq/base/report.log; exit 1; }
-	test "$$(grep -cE '^(setup_slack_ns|hold_slack_ns|violations|cells|area_um2) = [-0-9.]+$$' \
-		$(FLOW_REPORTS)/figures.txt)" = 5
+	test "$$(grep -cE '^(setup_slack_ns|hold_slack_ns|violations|cells|area_um2|cell_area_um2) = [-0-9.]+$$' \
+		$(FLOW_REPORTS)/figures.txt)" = 6
 	cat $(FLOW_REPORTS)/figures.txt

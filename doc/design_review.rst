@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 concerns the sequencer, which is not built yet. Rows F1 to F10 come from a review of the first circuit; F6 and F10 concern the datasheet and the model, which are not written yet.
+The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 is met by the power-up rule of the PD pin and the sequencer's reset test. Rows F1 to F10 come from a review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - R7
      - A free-running 32 MHz clock in power-down costs about 4 uA in the sequencer's flip-flops.
      - high
-     - The sequencer gates CLK with PD at its input.
-     - not built yet (listed in signoff/pending)
+     - The sequencer gates CLK with PD at its input through a latch of its own and an AND, since the kit's clock-gate cell toggles its own latch at 32 MHz and drew 0.47 uA of it (see the note on the sequencer's clock gate). The pd bench runs the routed sequencer as kit standard cells with CLK toggling.
+     - pd at fast
    * - R8
      - With the replica gates tied straight to their tap, a VREF step reached VRP at once and VPK only after the detector's RC, giving 24 to 37% overshoot.
      - high
@@ -90,8 +90,8 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - C3
      - With PD low while the supply rises, the sequencer's flip-flops power up in arbitrary states, and READY can be high before the tank oscillates.
      - high
-     - The sequencer is not built yet. Its description carries the rule that READY must be low from any power-up state, by a power-on reset of its own, and a reset test from unknown flop states.
-     - not built yet (listed in signoff/pending)
+     - PD must be high while VDD rises, as the pin table and the datasheet state (the register that drives PD resets to 1), and every flop of vco_seq is reset by PD asynchronously. A power-on reset of the macro's own was not chosen, because it would stay on in power-down, where the routed sequencer already takes 0.32 uA of the 2 uA. The reset test starts every register and the clock-gate latch in seeded random states, 0, 1 or unknown, for eight seeds, and counts every unknown or wrong READY sample.
+     - seq (logic_reset, seq.reset_unknowns), with the planted fault that takes READY out of the reset
    * - F1
      - amplitude_mismatch ran its 16 seeds at tt only, while the specification asks for the amplitude under mismatch at every corner.
      - medium
@@ -120,8 +120,8 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - F7
      - READY counted from amplitude settling alone could rise while the varactor bypass is still closed, and after the release the gates keep a few millivolts of offset that relax over microseconds.
      - medium
-     - The wakeup bench prints the bypass release and the gates' mean offset after it at every corner, for the sequencer's count and the datasheet's frequency tail.
-     - wakeup at every corner (printed figures)
+     - The wakeup bench prints the bypass release and the gates' mean offset after it at every corner. vco_seq counts N = 8 clocks (250 ns) after its two synchroniser stages, which covers the latest release (239 ns at slow), and the wakeup bench runs vco_seq beside the transistors with the project's own row ready_after_release. The datasheet states the frequency tail.
+     - wakeup (ready_after_settle, ready_after_release) at every corner
    * - F8
      - The varactor gates are held by 4 Mohm and about 2 pF, so above about 20 kHz the tuning gain fell to 0.61 of its static value at VTUNE 0.2 V.
      - high
@@ -132,3 +132,13 @@ The plan was read against the specification before any circuit was drawn. Each f
      - medium
      - An NMOS switch on PD empties the delay node to VSS. The wakeup_pulse bench prints the release and the gates' mean offset after it, with the project's own row of 10 mV.
      - wakeup_pulse (varactor_bias_after_pulse) at every corner
+   * - F6
+     - The power-down figure counts VDD only, while the bench's 10 uA IREF still flows into the macro in power-down for the start preset.
+     - medium
+     - The pd bench prints the IREF pin's current in power-down beside the VDD figure, and the datasheet and the characterisation state both. A deeper power-down that releases IREF is left to a later mode.
+     - pd (iref_pd_ua), `make characterise`, the datasheet
+   * - F10
+     - A model reference at VTUNE 0.2 and 1.0 V sits on the flat ends of the C–V curve. Where the tuning gain peaks, near VTUNE 0.45 V, a model whose step lies 40 mV off is 8 to 15 MHz out and still passes at every reference point.
+     - medium
+     - The model bench's transistor reference adds code 3 at VTUNE 0.45 V, and its fit's block runs use VTUNE 0.15, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.05 V, none of the reference points. The reference is one wake-up at each corner with the code and VTUNE stepped while running, re-biased by each code change.
+     - model (model_frequency, model_wakeup) at every corner

@@ -7,7 +7,7 @@ The macro's power-down current and its wake-up were measured beyond the three si
 
 .. begin run
 
-The whole characterisation took 92 CPU-minutes (5522 s): 92 CPU-minutes (5499 s) in signoff's runs and 24 CPU-seconds in the model runs. signoff's verdict was PASS.
+The whole characterisation took 96 CPU-minutes (5748 s): 95 CPU-minutes (5728 s) in signoff's runs and 20 CPU-seconds in the model runs. signoff's verdict was PASS.
 
 .. end run
 
@@ -24,7 +24,7 @@ Over the 45 corners with typical passives the largest power-down current is 1.78
 
 The current into IREF in power-down lies between 9.956 and 9.967 uA.
 
-Power-down current into VDD, uA. Run: `signoff run bench/characterise.toml -j 2`, working tree at commit 378b4b8 (23 paths changed or new), run on 2026-12-25T23:47:49Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics.
+Power-down current into VDD, uA. Run: `signoff run bench/characterise.toml -j 6`, commit 83c48a6, run on 2026-12-26T00:50:45Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics.
 
 =======  =======  =====  =====  =====
 process  VDD (V)  -40 C  27 C   85 C
@@ -72,7 +72,7 @@ No run failed.
 
 .. figure:: characterisation_pd.png
 
-   Power-down current against temperature at 1.32 V. Run: `signoff run bench/characterise.toml -j 2`, working tree at commit 378b4b8 (23 paths changed or new), run on 2026-12-25T23:47:49Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics.
+   Power-down current against temperature at 1.32 V. Run: `signoff run bench/characterise.toml -j 6`, commit 83c48a6, run on 2026-12-26T00:50:45Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics.
 
 .. end pd
 
@@ -85,7 +85,7 @@ The wake-up benches release PD at 20 ns from a settled power-down state and kick
 
 .. begin wakeup
 
-Run: `signoff run bench/characterise.toml -j 2`, working tree at commit 378b4b8 (23 paths changed or new), run on 2026-12-25T23:47:49Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics, the sequencer in Icarus through d_cosim.
+Run: `signoff run bench/characterise.toml -j 6`, commit 83c48a6, run on 2026-12-26T00:50:45Z. The core is its extracted layout, the detector, error amplifier and bias are their schematics, the sequencer in Icarus through d_cosim.
 
 =======  =======  =========  ====  ============  =================  ===================  =======================  ===================
 process  VDD (V)  temp. (C)  code  wake-up (ns)  READY margin (ns)  bypass release (ns)  READY after bypass (ns)  READY after PD (ns)
@@ -127,7 +127,7 @@ The Verilog-A model (model/vco.va, module vco_model) was woken up in the wakeup 
 
 .. begin model
 
-Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit 913cedd (9 paths changed or new), run on 2026-12-26T00:48:18Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
+Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit db108a7 (1 paths changed or new), run on 2026-12-26T01:07:11Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
 
 Model: wake-up against the initial imbalance, PD released after 20 ns.
 
@@ -155,11 +155,11 @@ No model run failed.
 
 .. figure:: characterisation_model_imbalance.png
 
-   Model: wake-up against the initial imbalance. Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit 913cedd (9 paths changed or new), run on 2026-12-26T00:48:18Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
+   Model: wake-up against the initial imbalance. Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit db108a7 (1 paths changed or new), run on 2026-12-26T01:07:11Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
 
 .. figure:: characterisation_model_hold.png
 
-   Model: wake-up against the power-down time before release. Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit 913cedd (9 paths changed or new), run on 2026-12-26T00:48:18Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
+   Model: wake-up against the power-down time before release. Run: `ngspice -b -D imbalance_mv=... -D hold_ns=... bench/model_wake.sp`, then `python3 -m ctank.post wakeup`, working tree at commit db108a7 (1 paths changed or new), run on 2026-12-26T01:07:11Z. Model: model/vco.va with its default parameters (sha256 eff1ad70549e).
 
 .. end model
 

@@ -119,3 +119,25 @@ Operating conditions
      - fF
 
 The process corners are tt (1.20 V, 27 °C), slow (ss with the worst-case passives, 1.08 V, −40 °C) and fast (ff with the best-case passives, 1.32 V, 85 °C). Outside sign-off every block was also run at the crossings of these corners (ss with best-case passives, ff with worst-case passives, ss at 85 °C and 1.08 V, ff at −40 °C and 1.32 V), as the crossings record describes.
+
+Functional description
+----------------------
+
+Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+PD must be high while VDD rises, as from a register that resets to 1. The macro has no power-on reset of its own, because one would stay on in power-down. PD resets every flip-flop of the sequencer asynchronously, so READY is low from the first moment that PD is high, whatever state the flip-flops powered up in.
+
+In power-down the tail's power switch is open, every bias mirror except the start preset is off, the varactor gates are tied to VREF, and CLK is gated off at the sequencer's input. IREF keeps flowing into the macro in power-down, because the start preset is fed from it. CLK may keep running.
+
+Wake-up and READY
+~~~~~~~~~~~~~~~~~
+
+When PD falls, the start preset has already brought the tail gate near its working level, so the tail conducts as soon as its power switch closes and the error amplifier only trims the current. The varactor bias bypass holds the gates at VREF until the amplitude has built up, and releases them about 160 to 240 ns after PD falls. The sequencer synchronises PD's release in two flip-flops, then counts N = 8 cycles of CLK and raises READY on the next edge. READY therefore rises on the eleventh rising edge of CLK after PD falls, 312 to 344 ns later at 32 MHz, which covers the latest bypass release with margin. READY falls at once when PD rises, and a PD pulse shorter than a clock cycle restarts the count.
+
+After the bypass release the varactor gates sit a few millivolts off VREF and relax with the time constant of their megohm bias (11 to 31 us over the corners), which leaves the frequency up to about 1 MHz from its final value at READY. A PLL that locks after READY sees this tail as a slow frequency drift.
+
+Bank code and VTUNE
+~~~~~~~~~~~~~~~~~~~
+
+The bank code may change while the macro runs. Each edge on B0 to B2 closes the varactor bias bypass for about 45 ns, so the gates return to VREF after the tank's common mode has followed the new code. A VTUNE step is seen in full at first and relaxes towards the static curve with the varactor bias's pole and zero, since the gates are AC-coupled.

@@ -141,3 +141,291 @@ Bank code and VTUNE
 ~~~~~~~~~~~~~~~~~~~
 
 The bank code may change while the macro runs. Each edge on B0 to B2 closes the varactor bias bypass for about 45 ns, so the gates return to VREF after the tank's common mode has followed the new code. A VTUNE step is seen in full at first and relaxes towards the static curve with the varactor bias's pole and zero, since the gates are AC-coupled.
+
+Electrical characteristics
+--------------------------
+
+Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit ec667cd (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - lowest frequency
+     - code 7, VTUNE 0.2 V
+     - 2.130
+     - 2.201
+     - 2.275
+     - GHz
+     - extracted, CI (tuning)
+   * - highest frequency
+     - code 0, VTUNE 1.0 V
+     - 2.573
+     - 2.651
+     - 2.726
+     - GHz
+     - extracted, CI (tuning)
+   * - gap in 2.36 to 2.52 GHz over codes and VTUNE
+     -
+     -
+     - 0
+     - 0
+     - MHz
+     - extracted, CI (tuning)
+   * - frequency pushing
+     - 1.08 to 1.32 V, code 3, worst VTUNE
+     - 1.30
+     - 2.46
+     - 2.46
+     - MHz/V
+     - extracted, CI (pushing)
+   * - frequency pushing at codes 0 and 7
+     - as above
+     -
+     -
+     - 3.4
+     - MHz/V
+     - extracted, `make crossings` (doc/crossings.rst)
+   * - tuning gain at 1 MHz against its static value
+     - worst of VTUNE 0.2, 0.6 and 1.0 V
+     - 0.879
+     - 0.893
+     - 0.894
+     -
+     - schematic of vco_varactor, CI (tune_ac)
+   * - pole and zero of the varactor bias
+     -
+     - 5.2, 6.0
+     - 8.5, 9.5
+     - 14.3, 16.0
+     - kHz
+     - schematic of vco_varactor, CI (tune_ac)
+   * - differential amplitude
+     - code 3, VTUNE 0.6 V, 25 mVpp ripple
+     - 0.795
+     - 0.797
+     - 0.802
+     - Vpp
+     - extracted, CI (osc)
+   * - differential amplitude over codes and VTUNE
+     -
+     - 0.777
+     -
+     - 0.829
+     - Vpp
+     - extracted, CI (tuning)
+   * - differential amplitude under mismatch
+     - tt, 16 samples, mean ± 3 sigma
+     - 0.735
+     - 0.801
+     - 0.866
+     - Vpp
+     - extracted, CI (osc)
+   * - supply current, running
+     - tt
+     -
+     - 0.93
+     -
+     - mA
+     - extracted, CI (osc)
+   * - supply current in power-down, VDD
+     - fast (ff, 1.32 V, 85 °C), CLK running
+     -
+     -
+     - 1.79
+     - uA
+     - extracted, CI (pd)
+   * - supply current in power-down, VDD
+     - tt, 1.20 V, 27 °C
+     -
+     - 0.97
+     -
+     - uA
+     - extracted, Char.
+   * - current into IREF in power-down
+     - 45 process, supply and temperature corners
+     - 9.96
+     -
+     - 9.97
+     - uA
+     - extracted, Char.
+   * - wake-up, PD release to amplitude within 10 %
+     - code 3, 1 mV imbalance
+     - 44
+     - 95
+     - 110
+     - ns
+     - extracted, CI (wakeup)
+   * - wake-up, PD release to amplitude within 10 %
+     - codes 0 and 7, five processes, 1.08 to 1.32 V, −40 to 85 °C
+     - 40
+     -
+     - 123
+     - ns
+     - extracted, Char.
+   * - peak amplitude during wake-up
+     - code 3
+     - 0.88
+     - 1.13
+     - 1.33
+     - Vpp
+     - extracted, CI (wakeup record)
+   * - varactor bias bypass release after PD falls
+     -
+     - 159
+     - 197
+     - 239
+     - ns
+     - extracted, CI (wakeup)
+   * - varactor gate mean against VREF after the release
+     -
+     - 3.5
+     - 3.5
+     - 6.0
+     - mV
+     - extracted, CI (wakeup)
+   * - READY after PD falls
+     - CLK 32 MHz
+     - 312
+     - 331
+     - 344
+     - ns
+     - min and max by design (11 clock edges); typ extracted, CI (wakeup)
+   * - READY after the amplitude has settled
+     -
+     - 221
+     - 236
+     - 287
+     - ns
+     - extracted, CI (wakeup)
+   * - READY after the bypass release
+     -
+     - 92
+     - 134
+     - 172
+     - ns
+     - extracted, CI (wakeup)
+   * - error amplifier phase margin
+     -
+     - 84.6
+     - 86.9
+     - 87.8
+     - deg
+     - extracted, CI (eamp)
+   * - overshoot after a 10 % VREF step
+     -
+     - 0.8
+     - 1.4
+     - 11.9
+     - %
+     - extracted, CI (step)
+   * - phase noise at 1 MHz, core and tank (estimate from .noise)
+     -
+     - −120.5
+     - −118.4
+     - −117.4
+     - dBc/Hz
+     - extracted, CI (pnoise)
+   * - phase noise at 1 MHz with the amplitude loop's term (estimate, open-loop bound)
+     -
+     - −99.3
+     - −90.3
+     - −88.2
+     - dBc/Hz
+     - extracted, CI (pnoise)
+   * - model against transistors, frequency, worst of 7 points
+     -
+     - 0.18
+     - 0.19
+     - 0.23
+     - %
+     - model and extracted, CI (model)
+   * - model against transistors, wake-up time
+     -
+     - 5.8
+     - 11.0
+     - 11.0
+     - %
+     - model and extracted, CI (model)
+
+Tuning
+------
+
+.. figure:: datasheet_tuning.png
+
+   Frequency against bank code at both ends of VTUNE at the three corners, extracted core, from the records of the tuning bench in the CI run (`python3 -m ctank.datasheet_plots`). The grey band is 2.36 to 2.52 GHz.
+
+Each bank step moves the frequency by 37 to 63 MHz, less at the higher codes, and VTUNE covers 1.9 to 2.6 steps, so the codes overlap at every corner. The varactor gates are AC-coupled to the tank and biased from VREF through 4 Mohm. A VTUNE change is therefore seen in full at first, and the tuning gain then relaxes towards its static value with the bias's pole and zero (5 to 16 kHz over the corners). At 1 MHz the gain is at least 0.88 of its static value, so a PLL of a few hundred kilohertz bandwidth sees a nearly flat gain, with a pole-zero doublet below its crossover and a slow settling tail after a large VTUNE step.
+
+Supply pushing
+--------------
+
+.. figure:: datasheet_pushing.png
+
+   Frequency against supply at VTUNE 0.2, 0.6 and 1.0 V at the three corners, code 3, extracted core, from the records of the pushing bench in the CI run. Each curve is referred to its value at 1.20 V.
+
+Pushing is at most 2.5 MHz/V at code 3 and 3.4 MHz/V at codes 0 and 7, well within the specification's 25 MHz/V and its stretch goal of 10 MHz/V.
+
+Wake-up and READY
+-----------------
+
+.. figure:: datasheet_wakeup.png
+
+   Differential amplitude and READY after PD release at the three corners, code 3, 1 mV imbalance, extracted core with vco_seq through d_cosim, from the records of the wakeup bench in the CI run.
+
+The amplitude overshoots during wake-up, to 1.33 Vpp at fast, because the detector's outputs sit near VREF in power-down and take about 40 ns to slew to their working level, while the error amplifier's input stage has no headroom and lets VEA drift towards more tail current. The overshoot has decayed by the end of the wake-up time given above, which counts it. A receiver that must not see it should wait for READY.
+
+READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 221 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 233 ns, and it rose too early only with a loop slowed until settling took about 300 ns or more. After the release, the varactor gates sit 3.5 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us).
+
+The wake-up time does not depend on the initial imbalance between 10 uV and 10 mV, nor on how long PD was held, in the model's sweeps (doc/characterisation.rst). The characterisation gives the wake-up time and READY margin over process, supply and temperature at codes 0 and 7.
+
+Power-down
+----------
+
+.. figure:: characterisation_pd.png
+
+   Power-down current into VDD against temperature at 1.32 V for the five processes, extracted core with the routed sequencer as kit standard cells and CLK running, from `make characterise` (doc/characterisation.rst).
+
+The power-down current into VDD is at most 1.79 uA, at ff, 1.32 V and 85 °C, of which the routed sequencer takes about 0.32 uA with CLK running. IREF keeps drawing 9.96 to 9.97 uA in power-down, because the start preset is fed from it, and this current is not included in the VDD figure. A deeper power-down that also turns off IREF is left to the system, which can switch off the reference source.
+
+Wake-up sequencer
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - count N after the synchroniser
+     - 8 clock cycles
+   * - READY after PD falls at 32 MHz
+     - 11 rising CLK edges, 312 to 344 ns
+   * - routed block
+     - 32 cells, 611.5 um² of cells, 100.8 × 102.1 um core
+   * - worst setup and hold slack, slow and fast Liberty, 5 % derate
+     - 15.24 ns and 0.12 ns
+   * - routing DRC and antenna violations
+     - 0
+
+The figures of the routed block come from `make flow_report` in the CI run, which takes vco_seq through the kit's stock OpenROAD flow.
+
+Verilog-A model
+---------------
+
+model/vco.va (module vco_model) has the ports of the macro and one more, ENV, which carries the differential amplitude envelope. It is fitted at each corner by the model bench from block runs of the same netlists that the sign-off simulates and compared with a transistor reference on the macro at seven points of the tuning plane. Its frequency reads 0.04 to 0.23 % low at every point, and its wake-up is 6 to 11 % shorter than the transistors'. The model has no varactor bias bypass. Its default parameters are the fit at tt.
+
+Layout
+------
+
+.. figure:: vco_core_layout.png
+
+   The drawn core, 70,608 um², from `make layout_plot`.
+
+The core holds the pair, the tail, the varactor network and the bank. The 2.0 nH inductor is outside it, and OUTP and OUTN leave on two TopMetal2 straps mirrored about the core's vertical centre line. The detector, error amplifier, bias and sequencer are not drawn in this macro.

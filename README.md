@@ -1,6 +1,6 @@
 # copper-tank
 
-copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, for the local oscillator of a 2.4 GHz ISM transceiver. A complementary cross-coupled sg13_lv pair drives a tank made of a 2.0 nH inductor, AC-coupled inversion-mode MOS varactors and a 3-bit switched MIM bank. An amplitude loop holds the differential swing at 0.8 Vpp without trim. A rectifying peak detector and a matched replica feed a two-stage Miller error amplifier, which sets the current of a PMOS tail through an RC filter. The macro runs from a 1.08 to 1.32 V supply shared with digital logic and powers down on PD.
+copper-tank is a 2.4 GHz LC oscillator hard macro for the IHP SG13G2 process, for the local oscillator of a 2.4 GHz ISM transceiver. A complementary cross-coupled sg13_lv pair drives a tank made of a 2.0 nH inductor, AC-coupled inversion-mode MOS varactors and a 3-bit switched MIM bank. An amplitude loop holds the differential swing at 0.8 Vpp without trim. A rectifying peak detector and a matched replica feed a two-stage Miller error amplifier, which sets the current of a PMOS tail through an RC filter. The macro runs from a 1.08 to 1.32 V supply shared with digital logic, powers down on PD, and raises READY through a small standard-cell sequencer, vco_seq, once the amplitude and the varactor bias have settled after PD falls. A Verilog-A model, fitted at each corner from block runs, stands in for the transistors around the sequencer and in the characterisation's model sweeps.
 
 Every transistor is sized from one inversion-level model, the unified current-based model of Galup-Montoro and Schneider ("Resizing Rules for the Reuse of MOS Analog Designs", section "MOSFET model"), fitted to sg13_lv at each corner by `ctank`. The amplitude set point is a resistor ratio times VREF, compared through a replica detector with the same input network, so the tank common mode, V_GS and most of the temperature drift cancel.
 
@@ -14,36 +14,43 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
             │   vco_ind               vco_varactor ◄─ VTUNE, VREF    ▲
             │      └──── vco_bank ◄─ B[2:0]  (B[2:0] also re-bias)   │
             └─ vco_bias ◄─ IREF, PD ──► IBD, IBE, PDB, preset     OUTP, OUTN
+   PD, CLK ─► vco_seq ─► READY
 ```
 
 ## Results
 
-Every figure below comes from `signoff run` in the clean-clone CI run of commit d6dee40 (SIGNOFF PASS for signoff/core.toml, SIGNOFF OPEN for signoff/vco.toml with only the items of signoff/pending open), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout) and the detector, error amplifier and bias are their schematics. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same circuit. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+Every figure below comes from `signoff run` in the clean-clone CI run of commit ec667cd (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same analog circuit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the same CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
 
-| Row | Limit | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
-|---|---|---|---|---|---|---|---|---|
-| lowest frequency | at most 2.36 | 2.133 | 2.202 | 2.273 | 2.130 | 2.201 | 2.275 | GHz |
-| highest frequency | at least 2.52 | 2.619 | 2.698 | 2.770 | 2.573 | 2.651 | 2.726 | GHz |
-| widest gap in 2.36 to 2.52 GHz | 0 | 0 | 0 | 0 | 0 | 0 | 0 | MHz |
-| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | 2.28 | 3.01 | 1.82 | 1.74 | 2.46 | 1.30 | MHz/V |
-| core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | 2.627 | 2.693 | 2.757 | 2.582 | 2.653 | 2.721 | GHz |
-| smallest Vpp over bank codes and VTUNE | at least 0.68 | 0.775 | 0.774 | 0.785 | 0.785 | 0.777 | 0.787 | V |
-| largest Vpp over bank codes and VTUNE | at most 0.92 | 0.820 | 0.792 | 0.798 | 0.829 | 0.795 | 0.801 | V |
-| varactor gate mean against VREF, tuning (project's own) | at most 10 | 10.69 | 5.15 | 7.39 | 9.60 | 5.21 | 7.78 | mV |
-| function, differential Vpp (osc) | 0.68 to 0.92 | | | | 0.795 | 0.797 | 0.802 | V |
-| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | 0.735 to 0.866 | | V |
-| supply current while running | at most 4 | | | | | 0.93 | | mA |
-| power-down current | at most 2 | | | | | | 1.47 | uA |
-| error amplifier phase margin | at least 50 | | | | 87.8 | 86.9 | 84.6 | deg |
-| overshoot after a 10 % set-point step | at most 15 | | | | 11.9 | 1.4 | 0.8 | % |
-| wake-up, PD release to amplitude within 10 % | at most 250 | | | | 45 | 95 | 110 | ns |
-| wake-up 2 us after the supply rises (project's own) | at most 250 | | | | 151 | 52 | 90 | ns |
-| wake-up after a 50 ns PD pulse (project's own) | at most 250 | | | | 60 | 81 | 92 | ns |
-| varactor gate mean after a 50 ns PD pulse (project's own) | at most 10 | | | | 3.52 | 3.47 | 5.61 | mV |
-| tuning gain at 1 MHz against static, worst VTUNE (project's own) | at least 0.85 | 0.879 | 0.893 | 0.894 | | | | |
-| phase noise at 1 MHz, estimate with the amplitude loop (stretch) | at most −118 | | | | −99.3 | −90.3 | −88.2 | dBc/Hz |
+| Row | Limit | model slow | tt | fast | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| lowest frequency | at most 2.36 | 2.133 | 2.205 | 2.278 | 2.133 | 2.202 | 2.273 | 2.130 | 2.201 | 2.275 | GHz |
+| highest frequency | at least 2.52 | 2.572 | 2.649 | 2.722 | 2.619 | 2.698 | 2.770 | 2.573 | 2.651 | 2.726 | GHz |
+| widest gap in 2.36 to 2.52 GHz | 0 | | | | 0 | 0 | 0 | 0 | 0 | 0 | MHz |
+| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | | | | 2.28 | 3.01 | 1.82 | 1.74 | 2.46 | 1.30 | MHz/V |
+| core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | | | | 2.627 | 2.693 | 2.757 | 2.582 | 2.653 | 2.721 | GHz |
+| smallest Vpp over bank codes and VTUNE | at least 0.68 | | | | 0.775 | 0.774 | 0.785 | 0.785 | 0.777 | 0.787 | V |
+| largest Vpp over bank codes and VTUNE | at most 0.92 | | | | 0.820 | 0.792 | 0.798 | 0.829 | 0.795 | 0.801 | V |
+| varactor gate mean against VREF, tuning (project's own) | at most 10 | | | | 10.69 | 5.15 | 7.39 | 9.60 | 5.21 | 7.78 | mV |
+| function, differential Vpp (osc) | 0.68 to 0.92 | | | | | | | 0.795 | 0.797 | 0.802 | V |
+| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | | | | 0.735 to 0.866 | | V |
+| supply current while running | at most 4 | | | | | | | | 0.93 | | mA |
+| power-down current, sequencer included | at most 2 | | | | | | | | | 1.79 | uA |
+| error amplifier phase margin | at least 50 | | | | | | | 87.8 | 86.9 | 84.6 | deg |
+| overshoot after a 10 % set-point step | at most 15 | | | | | | | 11.9 | 1.4 | 0.8 | % |
+| wake-up, PD release to amplitude within 10 % | at most 250 | | | | | | | 44 | 95 | 110 | ns |
+| READY after the amplitude has settled | at least 0 | | | | | | | 287 | 236 | 221 | ns |
+| READY after the varactor bypass release (project's own) | at least 0 | | | | | | | 92 | 134 | 172 | ns |
+| wake-up 2 us after the supply rises (project's own) | at most 250 | | | | | | | 151 | 52 | 90 | ns |
+| wake-up after a 50 ns PD pulse (project's own) | at most 250 | | | | | | | 60 | 81 | 92 | ns |
+| varactor gate mean after a 50 ns PD pulse (project's own) | at most 10 | | | | | | | 3.52 | 3.47 | 5.61 | mV |
+| tuning gain at 1 MHz against static, worst VTUNE (project's own) | at least 0.85 | | | | 0.879 | 0.893 | 0.894 | | | | |
+| model against transistors, frequency, worst of 7 points | at most 0.5 | 0.18 | 0.19 | 0.23 | | | | | | | % |
+| model against transistors, wake-up time | at most 20 | 5.8 | 11.0 | 8.1 | | | | | | | % |
+| sequencer's self-checking bench, failed checks | 0 | | 0 | | | | | | | | |
+| sequencer's reset test, unknown outputs | 0 | | 0 | | | | | | | | |
+| phase noise at 1 MHz, estimate with the amplitude loop (stretch) | at most −118 | | | | | | | −99.3 | −90.3 | −88.2 | dBc/Hz |
 
-The tuning gain at loop rates is an .ac of vco_varactor alone from its schematic, as the design review asks, so it has a schematic column only. The schematic tuning bench gave 10.69 mV of varactor gate offset at slow, over the project's own 10 mV row, where the extracted core, which the sign-off judges, gives 9.60 mV. At slow the bypass releases 239 ns after PD on the extracted core, 4 ns into the first window of the tuning bench, so the first point of each run is measured while the release settles; the worst offset lies within 0.4 mV of its row there.
+The model's rows compare it with a transistor reference of its own (ctank.model_bench), which is the macro on the extracted core, and the model's band edges are the project's own rows (model_band_low and model_band_high), which a planted fault in a wire load moves out of the band. The tuning gain at loop rates is an .ac of vco_varactor alone from its schematic, as the design review asks, so it has a schematic column only. The schematic tuning bench gave 10.69 mV of varactor gate offset at slow, over the project's own 10 mV row, where the extracted core, which the sign-off judges, gives 9.60 mV. At slow the bypass releases 239 ns after PD on the extracted core, 4 ns into the first window of the tuning bench, so the first point of each run is measured while the release settles; the worst offset lies within 0.4 mV of its row there.
 
 ![osc bench at tt: frequency, differential swing and supply current against time](doc/osc_tt.png)
 
@@ -53,17 +60,35 @@ Printed figures of the same run, which no row judges:
 
 | Figure | slow | tt | fast | Unit |
 |---|---|---|---|---|
+| READY after PD release (wakeup) | 331.0 | 331.0 | 331.0 | ns |
 | varactor bypass release after PD (wakeup) | 239 | 197 | 159 | ns |
-| varactor gate mean after the release (wakeup) | 3.73 | 3.49 | 6.05 | mV |
-| varactor bypass release after a 50 ns PD pulse (wakeup_pulse) | 239 | 197 | 159 | ns |
-| pole and zero of the varactor bias (tune_ac, schematic) | 5.2, 6.0 | 8.5, 9.5 | 14.3, 16.0 | kHz |
+| varactor gate mean after the release (wakeup) | 3.73 | 3.48 | 6.03 | mV |
+| current into IREF in power-down (pd) | | | 9.97 | uA |
+| pole and zero of the varactor bias (tune_ac, schematic of vco_varactor) | 5.2, 6.0 | 8.5, 9.5 | 14.3, 16.0 | kHz |
 | Leeson estimate of the core and tank alone at 1 MHz (pnoise) | −120.5 | −118.4 | −117.4 | dBc/Hz |
 | the amplitude loop's term at 1 MHz, open-loop bound (pnoise) | −99.3 | −90.3 | −88.2 | dBc/Hz |
-| frequency against VEA (pnoise) | 52 | 126 | 140 | MHz/V |
+| wake-up of the model bench's reference, code 0, VTUNE 0.2 V, no ripple: transistors, model | 84.5, 79.6 | 96.4, 85.8 | 111.2, 102.2 | ns |
+| amplitude settling in the sequencer's bench around the model, 10 cases | | 38.6 to 232.6 | | ns |
 
-A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 15 us (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst.
+A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 19 us at tt (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst, and the power-down current and wake-up over process, supply and temperature in doc/characterisation.rst. doc/datasheet.rst collects the figures as a reference manual.
 
-Not measured yet, and listed in signoff/pending: READY after the amplitude has settled (the sequencer is not built), the Verilog-A model's frequency and wake-up errors, the sequencer's logic and reset tests, and its flow's slack and violations. The model's and the logic's planted faults, the characterisation and the datasheet are not built either.
+## Wake-up sequencer
+
+vco_seq gates CLK with a latch and an AND while PD is high, synchronises PD's release in two flip-flops, counts N = 8 clock cycles and then raises READY, so READY rises on the eleventh rising CLK edge after PD falls. At 32 MHz that is 312 to 344 ns after the release, depending on the clock's phase, and 331.0 ns in the wakeup bench at every corner. N covers the latest varactor bypass release (239 ns at slow, on the extracted core), which comes later than the slowest amplitude settling (110 ns at fast). READY falls with PD at once.
+
+| Figure | Value | Run |
+|---|---|---|
+| cells of the routed block | 32, 611.5 um² of cell area in a 100.8 × 102.1 um core | `make flow_report` in the CI run |
+| worst setup slack, slow and fast Liberty, 5 % derate | 15.24 ns | same |
+| worst hold slack, slow and fast Liberty, 5 % derate | 0.12 ns | same |
+| routing DRC and antenna violations | 0 | same |
+| power-down current of the routed netlist as kit cells, ff, 1.32 V, 85 C, CLK running | 0.32 uA | `ngspice` on the routed netlist, a one-off check |
+
+The sequencer's own bench (ctank.seq_bench) runs vco_seq in Icarus through d_cosim beside the Verilog-A model in ngspice, over ten seeded cases whose loop speed spreads the amplitude settling from 39 to 233 ns, wider than the corners' 44 to 110 ns. It releases PD at random clock phases and within 0.3 ns of a clock edge, sends PD pulses shorter than a clock cycle while READY is high and while the count runs, and stops CLK for 100 to 300 ns during the count. No check failed. Five further cases with a loop 3.3 times slower than typical, which settles in up to 321 ns, are run and listed but not judged: in two of them READY rose before the amplitude had settled, so N covers amplitude settling up to about 300 ns after release and no more. The reset test in Icarus starts every register and the clock-gate latch of vco_seq in seeded random states (0, 1 or unknown) for eight seeds, with PD high as the power-up rule requires, and found no unknown or wrong output.
+
+## Model
+
+model/vco.va is an event-free Verilog-A model of the macro (module vco_model, with the ports of vco and the amplitude envelope on ENV). It holds the differential tank with its capacitance against bank code, VTUNE, supply and tail current, the coil with its series loss, the tank loss, a negative conductance limited by the tail current, the tail's current against its gate voltage, and the amplitude loop as continuous states: detector with its pole, error amplifier with two poles and slew, tail filter and start preset, with PD. Its default parameters are the fit at tt. `python3 -m ctank.model_bench` (the model bench) fits it at each corner from block runs of the same netlists that the sign-off simulates (a sine drive of the tank at the regulated swing over code, VTUNE and supply, the tail and core against VEA, the detector and error amplifier and their release from power-down), runs the fitted model, and compares it with a transistor reference on the macro: codes 0, 3 and 7 at VTUNE 0.2 and 1.0 V and code 3 at VTUNE 0.45 V, none of which the fit's block runs used, in one wake-up with code and VTUNE stepped while running. The model reads 0.04 to 0.23 % low in frequency at every point, and its wake-up lies 6 to 11 % short of the transistors'. It has no varactor bypass, so it misses the small amplitude step at the release.
 
 ## Layout
 
@@ -86,8 +111,10 @@ The sign-off simulates Magic's extraction of the core after `python3 -m ctank.si
 | PD | input | CMOS | power-down, active high |
 | IREF | input | 10 uA sunk | reference current, present in power-down too |
 | VREF | input | 0.90 V | reference voltage; sets the amplitude and the varactor bias |
+| CLK | input | CMOS, 32 MHz | sequencer clock, gated off inside the macro in power-down |
+| READY | output | CMOS | high once the amplitude and the varactor bias have settled after PD falls |
 
-CLK and READY belong to the wake-up sequencer, which is not built yet.
+PD must be high while VDD rises, as from a register that resets to 1: the macro has no power-on reset of its own. doc/datasheet.rst is the macro's datasheet.
 
 ## Blocks
 
@@ -103,6 +130,8 @@ CLK and READY belong to the wake-up sequencer, which is not built yet.
 | vco_ea | VDD VSS INP INN VEA IBE PD PDB IPE | folded first stage with a weak-inversion PMOS pair, PMOS output stage, 2 pF Miller capacitor with an 8 kohm nulling resistor |
 | vco_bias | VDD VSS IREF PD PDB IBD IBE VEA IPE | reference diode and mirrors, PD inverter, start preset of VEA with its boost follower, preset current for the amplifier's N1 |
 | vco | VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF | the blocks above, 10 pF of supply decoupling, and the estimated wire loads between the blocks and to the off-core coil |
+| vco_seq | PD CLK READY | SystemVerilog (rtl/vco_seq.sv): a clock gate of a latch and an AND, a two-flop synchroniser of PD's release, a count of N = 8 clocks and READY, every flop reset by PD |
+| vco_model | the ports of vco, then ENV | Verilog-A model (model/vco.va) of the tank, core, tail and amplitude loop, with the amplitude envelope on ENV, fitted at each corner by ctank.model_bench |
 
 The plan gave vco_varactor, vco_ea and vco_bias fewer ports. VDD, PD, PDB and B0 to B2 on vco_varactor time the bias bypass, VEA on vco_bias carries the start preset, and IPE carries the power-down preset of the amplifier's N1 node.
 
@@ -115,7 +144,7 @@ make osc
 make test
 ```
 
-Both build a Python virtual environment in build/venv from the system's `/usr/bin/python3` and install numpy, scipy, pytest, matplotlib and klayout from PyPI into it, then draw and extract the core. They need ngspice with the kit's OSDI models, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the CI script prints.
+Both build a Python virtual environment in build/venv from the system's `/usr/bin/python3` and install numpy, scipy, pytest, matplotlib and klayout from PyPI into it, then draw and extract the core. `make test` also compiles the model and the sequencer and takes the sequencer through the flow. They need ngspice with the kit's OSDI models, Magic and netgen, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the CI script prints.
 
 | Command | What it does |
 |---|---|
@@ -125,6 +154,11 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 | `make mismatch` | amplitude under mismatch at slow and fast (bench/mismatch.toml), outside CI; doc/mismatch.rst |
 | `make crossings` | each block's shortest bench at the crossings of the corners, and pushing at codes 0 and 7 (bench/crossings.toml, bench/pushing_codes.toml), outside CI; doc/crossings.rst |
 | `make sizing` | regenerates doc/sizing.md, the sizing table, from ctank/devices.toml |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/vco.osdi |
+| `make seq_reset`, `make seq` | the sequencer's reset test in Icarus; with it, the self-checking bench around the model |
+| `make flow`, `make flow_report` | the sequencer through the kit's stock OpenROAD flow (flow/), and its slack, violations and area |
+| `make seq_cells_tt`, `make seq_cells_fast` | the synthesised sequencer as kit standard cells in ngspice: READY delay, clear and power-down current |
+| `make characterise` | power-down current and wake-up over process, supply and temperature, and the model's wake-up, outside CI; doc/characterisation.rst |
 
 ## Files
 
@@ -132,29 +166,36 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 |---|---|
 | ip/ | one SPICE subcircuit per block; vco.sp is the top level |
 | layout/ | Magic Tcl of the drawn core, and the configuration that extracts it |
+| rtl/ | the sequencer vco_seq, its reset testbench, its synthesis script and a SPICE testbench of its netlist |
+| flow/ | configuration, constraints and report script of the stock OpenROAD flow for vco_seq |
+| model/ | Verilog-A model of the macro |
 | bench/ | ngspice testbenches, and the configurations of the runs outside CI |
-| ctank/ | sizing tool (ACM fit and sizing), waveform measurements, Leeson estimate, kit-rule counts, netlist simplification, plots |
+| ctank/ | sizing tool (ACM fit and sizing), waveform measurements, Leeson estimate, kit-rule counts, netlist simplification, the model's fit and bench, the sequencer's bench and netlist converter, characterisation and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | sizing table, design review, transient settings, mismatch and crossings records, notes on design failures, plots |
+| doc/ | datasheet, characterisation, sizing table, design review, transient settings, mismatch and crossings records, notes on design failures, plots |
 | tests/ | pytest; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 
 ## CPU time
 
-The whole of `.ci/run` in a clean clone of commit d6dee40, with an empty HOME and CI=true, took 7,952 CPU-s of user time (132.5 CPU-min) and 42 s of system time under /usr/bin/time, and 19.8 minutes of wall time on 8 cores, with no other work on the machine. pytest took 7 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; they add up to 7,938 s. The longest run, tuning at slow, took 13.4 minutes.
+The whole of `.ci/run` in a clean clone of commit ec667cd, with an empty HOME and CI=true, took 9,989 CPU-s of user time (166.5 CPU-min) and 106 s of system time under /usr/bin/time, and 25.6 minutes of wall time on 8 cores, with no other work on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 9 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; the runs of signoff/vco.toml add up to 9,633 s. The longest run, tuning at slow, took 13.6 minutes.
 
 | Bench | Simulated, step | slow | tt | fast |
 |---|---|---|---|---|
-| osc | 300 ns, 10 ps | 75 s | 78 s | 82 s |
-| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 80 s at most, 1,221 s in all | |
-| tuning | 2 × 891 ns, 5 ps | 803 s | 780 s | 784 s |
-| pushing | 3 × 591 ns, 5 ps | 787 s | 782 s | 802 s |
-| step | 700 ns, 10 ps | 169 s | 169 s | 188 s |
-| wakeup | 320 ns, 10 ps | 79 s | 80 s | 85 s |
-| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 108 s | 115 s | 114 s |
-| wakeup_pulse | 600 ns, 10 ps | 160 s | 170 s | 185 s |
-| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 5 s | 3 s |
-| pd | 300 ns at 100 ps steps | | | 6 s |
+| osc | 300 ns, 10 ps | 85 s | 87 s | 89 s |
+| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 87 s at most, 1,248 s in all | |
+| tuning | 2 × 891 ns, 5 ps | 815 s | 781 s | 780 s |
+| pushing | 3 × 591 ns, 5 ps | 796 s | 782 s | 798 s |
+| step | 700 ns, 10 ps | 168 s | 167 s | 177 s |
+| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 160 s | 197 s | 203 s |
+| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 126 s | 120 s | 129 s |
+| wakeup_pulse | 600 ns, 10 ps | 170 s | 177 s | 194 s |
+| model: block runs, fit, model runs and transistor reference | 895 ns reference, 10 ps | 369 s | 355 s | 375 s |
+| model_fit: the tank's block runs and the fit alone | | 63 s | 64 s | 63 s |
+| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 4 s | 3 s |
+| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 47 s |
+| seq: reset test and 15 cases around the model | | | 34 s | |
+| flow report (the flow itself is built before sign-off, in about 45 s) | | | 1 s | |
 | core (signoff/core.toml) | 120 ns, 5 ps | 35 s | 35 s | 34 s |
-| faults: pd with the detector mirror fault, layout rebuilt with the pair fault | | | | 7 s and 5 s |
+| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 121 s and 5 s |
 
-A running whole-macro transient on the extracted core costs about 0.44 CPU-s per simulated ns at 5 ps and 0.25 at 10 ps on this machine with every core busy. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 70 minutes of wall time.
+A running whole-macro transient on the extracted core costs about 0.44 CPU-s per simulated ns at 5 ps and 0.25 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 85 minutes of wall time.

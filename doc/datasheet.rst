@@ -382,7 +382,7 @@ Wake-up and READY
 
 The amplitude overshoots during wake-up, to 1.33 Vpp at fast, because the detector's outputs sit near VREF in power-down and take about 40 ns to slew to their working level, while the error amplifier's input stage has no headroom and lets VEA drift towards more tail current. The overshoot has decayed by the end of the wake-up time given above, which counts it. A receiver that must not see it should wait for READY.
 
-READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 221 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 233 ns, and it rose too early only with a loop slowed until settling took about 300 ns or more. After the release, the varactor gates sit 3.5 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us).
+READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 221 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 233 ns, and it rose too early only with a loop slowed until settling took about 300 ns or more. After the release, the varactor gates sit 3.5 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us). A bank-code change while running leaves a similar tail: in the tuning bench, which steps the code every 90 ns, the gates' mean lay at most 9.6 mV (slow), 5.2 mV (tt) and 7.8 mV (fast) off VREF in the last 20 ns before each step, about 2 MHz of frequency at most, relaxing in the same way.
 
 The wake-up time does not depend on the initial imbalance between 10 uV and 10 mV, nor on how long PD was held, in the model's sweeps (doc/characterisation.rst). The characterisation gives the wake-up time and READY margin over process, supply and temperature at codes 0 and 7.
 

@@ -91,7 +91,7 @@ The plan was read against the specification before any circuit was drawn. Each f
      - With PD low while the supply rises, the sequencer's flip-flops power up in arbitrary states, and READY can be high before the tank oscillates.
      - high
      - PD must be high while VDD rises, as the pin table and the datasheet state (the register that drives PD resets to 1), and every flop of vco_seq is reset by PD asynchronously. A power-on reset of the macro's own was not chosen, because it would stay on in power-down, where the routed sequencer already takes 0.32 uA of the 2 uA. The reset test starts every register and the clock-gate latch in seeded random states, 0, 1 or unknown, for eight seeds, and counts every unknown or wrong READY sample.
-     - seq (logic_reset, seq.reset_unknowns), with the planted fault that takes READY out of the reset
+     - seq (logic_reset, seq.reset_unknowns), with the planted fault that takes READY out of the reset; 0 unknown outputs in the CI run of the README's results
    * - F1
      - amplitude_mismatch ran its 16 seeds at tt only, while the specification asks for the amplitude under mismatch at every corner.
      - medium
@@ -136,9 +136,9 @@ The plan was read against the specification before any circuit was drawn. Each f
      - The power-down figure counts VDD only, while the bench's 10 uA IREF still flows into the macro in power-down for the start preset.
      - medium
      - The pd bench prints the IREF pin's current in power-down beside the VDD figure, and the datasheet and the characterisation state both. A deeper power-down that releases IREF is left to a later mode.
-     - pd (iref_pd_ua), `make characterise`, the datasheet
+     - pd (iref_pd_ua, 9.97 uA at fast in the CI run of the README's results), `make characterise` (9.96 to 9.97 uA over 45 corners), the datasheet
    * - F10
      - A model reference at VTUNE 0.2 and 1.0 V sits on the flat ends of the C–V curve. Where the tuning gain peaks, near VTUNE 0.45 V, a model whose step lies 40 mV off is 8 to 15 MHz out and still passes at every reference point.
      - medium
      - The model bench's transistor reference adds code 3 at VTUNE 0.45 V, and its fit's block runs use VTUNE 0.15, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.05 V, none of the reference points. The reference is one wake-up at each corner with the code and VTUNE stepped while running, re-biased by each code change.
-     - model (model_frequency, model_wakeup) at every corner
+     - model (model_frequency, model_wakeup) at every corner: 0.18 to 0.23 % and 5.8 to 11.0 % in the CI run of the README's results

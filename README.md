@@ -70,7 +70,7 @@ Printed figures of the same run, which no row judges:
 | wake-up of the model bench's reference, code 0, VTUNE 0.2 V, no ripple: transistors, model | 84.5, 79.6 | 96.4, 85.8 | 111.2, 102.2 | ns |
 | amplitude settling in the sequencer's bench around the model, 10 cases | | 38.6 to 232.6 | | ns |
 
-A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 19 us at tt (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst, and the power-down current and wake-up over process, supply and temperature in doc/characterisation.rst. doc/datasheet.rst collects the figures as a reference manual.
+A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 19 us at tt (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst, and the power-down current and wake-up over process, supply and temperature in doc/characterisation.rst. The [datasheet](doc/datasheet.rst) collects the figures as a reference manual.
 
 ## Wake-up sequencer
 
@@ -114,7 +114,7 @@ The sign-off simulates Magic's extraction of the core after `python3 -m ctank.si
 | CLK | input | CMOS, 32 MHz | sequencer clock, gated off inside the macro in power-down |
 | READY | output | CMOS | high once the amplitude and the varactor bias have settled after PD falls |
 
-PD must be high while VDD rises, as from a register that resets to 1: the macro has no power-on reset of its own. doc/datasheet.rst is the macro's datasheet.
+PD must be high while VDD rises, as from a register that resets to 1: the macro has no power-on reset of its own. The [datasheet](doc/datasheet.rst) gives the pins' use and timing in full.
 
 ## Blocks
 

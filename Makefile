@@ -56,7 +56,7 @@ layout_plot: $(VENV)/stamp layout
 mismatch: $(VENV)/stamp extract
 	signoff run bench/mismatch.toml
 
-crossings: $(VENV)/stamp extract
+crossings: $(VENV)/stamp extract $(RTL_BUILD)/vco_seq.vvp $(RTL_BUILD)/vco_seq_routed.sp
 	signoff run bench/crossings.toml; status=$$?; \
 	signoff run bench/pushing_codes.toml || status=1; exit $$status
 

@@ -47,3 +47,22 @@ code           limit       tt    slow  fast
 =============  ==========  ====  ====  ====
 
 Every code stays far inside the specification's 25 MHz/V and also inside the stretch goal of 10 MHz/V.
+
+With the sequencer
+------------------
+
+The record above predates the wake-up sequencer. Once vco_seq was in the benches (in Icarus through d_cosim in the wakeup bench, and as its routed netlist of kit standard cells with CLK running in the pd bench), those two benches were run again at the four crossings with `signoff sim bench/crossings.toml BENCH --corner C` at commit 1039c77, on the extracted core. Every row held, and READY rose after the amplitude had settled and after the bypass release at every crossing.
+
+=====================================  ===========  ======  ======  ======  =======
+figure                                 limit        ss_bcs  ff_wcs  ss_hot  ff_cold
+=====================================  ===========  ======  ======  ======  =======
+wake-up (wakeup), ns                   at most 250  76.3    130.9   95.1    75.0
+READY after the amplitude settles, ns               254.8   200.2   236.0   256.0
+bypass release after PD, ns                         163.8   237.1   201.0   195.1
+READY after the bypass release, ns                  167.2   94.0    130.0   136.0
+varactor gates after release, mV       at most 10   6.28    2.20    5.68    5.47
+power-down current (pd), uA            at most 2    0.861   1.785   0.823   1.083
+current into IREF in power-down, uA                 9.956   9.967   9.958   9.964
+=====================================  ===========  ======  ======  ======  =======
+
+The wakeup bench now runs 400 ns, so that READY falls inside it, and judges the settled amplitude over its last 50 ns. The wake-up times differ from the record above by up to about 5 ns (ff_wcs and ss_hot).

@@ -324,7 +324,7 @@ def run_case(case, folder, args, parameters):
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{case.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise BenchError(f"{case.name}: ngspice failed, see {folder / (case.name + '.log')}")
     try:
         wave = read_wrdata(folder / record, COLUMNS)

@@ -12,8 +12,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from ctank.plot import SIZE_LIMIT  # noqa: E402
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SIZE_LIMIT = 100_000
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_HEADER = ["imbalance_mv", "hold_ns", "name", "status"]
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$", re.DOTALL)

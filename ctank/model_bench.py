@@ -2,13 +2,14 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from ctank import measure, model_fit
+from ctank.spice import SpiceError, logical_lines, printed
+from ctank.spice import run as ngspice
 from ctank.simplify import value as spice_value
 from ctank.waveform import read_wrdata
 
@@ -19,21 +20,10 @@ class BenchError(RuntimeError):
 
 # netlist of the macro's blocks
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def _instances(path):
     """Subcircuit instances of a netlist file: name, nodes and subcircuit, by line."""
     found = []
-    for line in _logical_lines(Path(path).read_text()):
+    for line in logical_lines(Path(path).read_text()):
         words = line.split()
         if not words or not words[0][0] in "xX":
             continue
@@ -60,7 +50,7 @@ def blocks_for_tank(root):
     if len(cores) != 1 or len(coils) != 1:
         raise BenchError(f"{path}: expected one vco_core and one vco_ind instance")
     out = []
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         if words and words[0] == coils[0][0]:
             continue
@@ -72,7 +62,7 @@ def coil(root):
     """Total inductance and series resistance of ip/vco_ind.sp."""
     path = Path(root) / "ip" / "vco_ind.sp"
     inductance = resistance = 0.0
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         if not words or words[0][0] not in "lLrR":
             continue
@@ -97,39 +87,6 @@ def fill(template, values):
     if left:
         raise BenchError(f"{template}: placeholders left unfilled: {' '.join(sorted(set(left)))}")
     return text
-
-
-FAILURES = ("timestep too small", "simulation(s) aborted", "could not be simulated",
-            "no such vector", "error:")
-
-
-def ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {path} exited with {result.returncode}; see {log}")
-    for failure in FAILURES:
-        if failure in text.lower():
-            raise BenchError(f"ngspice {path}: '{failure}' in {log}")
-    return text
-
-
-def printed(text, name):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{name} is printed {len(found)} times, not once")
-    try:
-        number = float(found[0])
-    except ValueError:
-        raise BenchError(f"{name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(number):
-        raise BenchError(f"{name} is {found[0]}")
-    return number
 
 
 # settings of the block runs
@@ -525,7 +482,7 @@ def main(argv=None):
         reference_f = frequencies(reference)
         model_wake = wake_time(model)
         reference_wake = wake_time(reference)
-    except (BenchError, model_fit.FitError, measure.MeasureError, ValueError, OSError) as error:
+    except (BenchError, SpiceError, model_fit.FitError, measure.MeasureError, ValueError, OSError) as error:
         print(f"ctank.model_bench: error: {error}", file=sys.stderr)
         return 1
 

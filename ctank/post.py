@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ctank import leeson, measure
+from ctank import leeson, measure, spice
 from ctank.measure import MeasureError
 from ctank.waveform import WaveformError, read_wrdata
 
@@ -312,21 +312,10 @@ def _printed(path, names):
         text = path.read_text()
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise InputError(f"{path}: {name} is printed {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise InputError(f"{path}: {name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(values[name]):
-            raise InputError(f"{path}: {name} is {found[0]}")
-    return values
-
-
-
+    try:
+        return {name: spice.printed(text, name) for name in names}
+    except spice.SpiceError as error:
+        raise InputError(f"{path}: {error}") from None
 
 
 BENCHES = {"pnoise": pnoise, "osc": osc, "tuning": tuning, "pushing": pushing, "step": step, "wakeup": wakeup}

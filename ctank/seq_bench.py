@@ -6,14 +6,13 @@ deck and is judged from its record. Prints failures, the number of failed checks
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .waveform import WaveformError, read_wrdata
 
 NS = 1e-9
@@ -320,16 +319,11 @@ def read_defaults(path, names):
 def run_case(case, folder, args, parameters):
     record = f"{case.name}.txt"
     text = deck(case, model_card(parameters, case.speed), args.osdi, args.vvp, args.vdd, record)
-    path = folder / f"{case.name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{case.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise BenchError(f"{case.name}: ngspice failed, see {folder / (case.name + '.log')}")
     try:
+        spice.run(text, folder, case.name)
         wave = read_wrdata(folder / record, COLUMNS)
-    except WaveformError as error:
-        raise BenchError(str(error)) from None
+    except (spice.SpiceError, WaveformError) as error:
+        raise BenchError(f"{case.name}: {error}") from None
     traces = [wave.time] + [wave[column] for column in COLUMNS]
     failures = check(*traces[:3], traces[3], traces[4], args.vdd, args.n,
                      exact_count=case.kind != "near_edge")

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from ctank import spice
+
 SUPPLIES = ("VDD", "VSS")
 
 # cell pins that may be left open; every other pin must be connected
@@ -25,14 +27,8 @@ class NetlistError(ValueError):
 
 def kit_ports(text):
     """Port order of every subcircuit in a SPICE library, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     ports = {}
-    for line in lines:
+    for line in spice.logical_lines(text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             if len(words) < 2:

@@ -149,10 +149,6 @@ def test_missing_or_garbled_results_raise():
     with pytest.raises(model_fit.FitError):
         model_fit.fit_tail([0.5, 0.6, 0.7, 0.8, 0.9, "x"], [0.8] * 6, [1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4])
 
-    assert model_bench.printed("c_load = 5.1e-14\n", "c_load") == 5.1e-14
-    for text in ("", "c_load = nan\n", "c_load = 5.1e-14f\n", "c_load = 1\nc_load = 2\n"):
-        with pytest.raises(model_bench.BenchError):
-            model_bench.printed(text, "c_load")
 
 
 def test_tank_blocks_and_coil_from_the_macro():

@@ -145,7 +145,7 @@ The bank code may change while the macro runs. Each edge on B0 to B2 closes the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit ec667cd (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst.
+Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit ab92c97 (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +426,6 @@ Layout
 
 .. figure:: vco_core_layout.png
 
-   The drawn core, 70,608 um², from `make layout_plot`.
+   The drawn core, 70,608 um², from `make layout_plot` at commit ab92c97.
 
 The core holds the pair, the tail, the varactor network and the bank. The 2.0 nH inductor is outside it, and OUTP and OUTN leave on two TopMetal2 straps mirrored about the core's vertical centre line. The detector, error amplifier, bias and sequencer are not drawn in this macro.

@@ -19,7 +19,7 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
 
 ## Results
 
-Every figure below comes from `signoff run` in the clean-clone CI run of commit ec667cd (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same analog circuit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the same CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+Every figure below comes from `signoff run` in the clean-clone CI run of commit ab92c97, which gave every row the same value as the earlier run of commit ec667cd (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same analog circuit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the same CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
 
 | Row | Limit | model slow | tt | fast | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The model's rows compare it with a transistor reference of its own (ctank.model_
 
 ![osc bench at tt: frequency, differential swing and supply current against time](doc/osc_tt.png)
 
-doc/osc_tt.png is written by `make osc` from the osc bench at tt on the extracted core: PD is released at 20 ns, the swing overshoots while the amplitude loop takes over from the start preset, it settles at 0.80 V, and the bypass release near 217 ns adds a small step. The bench runs at 10 ps steps, so its frequency reads about 0.2 % low.
+doc/osc_tt.png is written by `make osc` from the osc bench at tt on the extracted core, and was made at commit f6d5cb6, whose circuit, layout and osc bench are unchanged since: PD is released at 20 ns, the swing overshoots while the amplitude loop takes over from the start preset, it settles at 0.80 V, and the bypass release near 217 ns adds a small step. The bench runs at 10 ps steps, so its frequency reads about 0.2 % low.
 
 Printed figures of the same run, which no row judges:
 
@@ -94,7 +94,7 @@ model/vco.va is an event-free Verilog-A model of the macro (module vco_model, wi
 
 ![layout of vco_core](doc/vco_core_layout.png)
 
-doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds. The core measures 70,608 um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
+doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds, and was made at commit ab92c97. The core measures 70,608 um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
 
 layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The pair's drain wiring is symmetric under a half turn about the centre rather than mirrored, and the extraction gives OUTP 141.2 fF and OUTN 145.1 fF of wiring capacitance, a difference of about 0.2 % of the tank capacitance on each side. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
 
@@ -177,25 +177,25 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 
 ## CPU time
 
-The whole of `.ci/run` in a clean clone of commit ec667cd, with an empty HOME and CI=true, took 9,989 CPU-s of user time (166.5 CPU-min) and 106 s of system time under /usr/bin/time, and 25.6 minutes of wall time on 8 cores, with no other work on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 9 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; the runs of signoff/vco.toml add up to 9,633 s. The longest run, tuning at slow, took 13.6 minutes.
+The whole of `.ci/run` in a clean clone of commit ab92c97, with an empty HOME and CI=true, took 10,686 CPU-s of user time (178.1 CPU-min) and 117 s of system time under /usr/bin/time, and 27.6 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 9 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; the runs of signoff/vco.toml add up to 10,296 s. The longest runs, pushing at fast and tuning, took 14.7 and 14.5 minutes, close to the 15-minute limit for one run. The same work at commit ec667cd took 166.5 CPU-min, with tuning at slow the longest run at 13.6 minutes, so the run times vary by about 7 % between runs on this machine.
 
 | Bench | Simulated, step | slow | tt | fast |
 |---|---|---|---|---|
-| osc | 300 ns, 10 ps | 85 s | 87 s | 89 s |
-| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 87 s at most, 1,248 s in all | |
-| tuning | 2 × 891 ns, 5 ps | 815 s | 781 s | 780 s |
-| pushing | 3 × 591 ns, 5 ps | 796 s | 782 s | 798 s |
-| step | 700 ns, 10 ps | 168 s | 167 s | 177 s |
-| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 160 s | 197 s | 203 s |
-| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 126 s | 120 s | 129 s |
-| wakeup_pulse | 600 ns, 10 ps | 170 s | 177 s | 194 s |
-| model: block runs, fit, model runs and transistor reference | 895 ns reference, 10 ps | 369 s | 355 s | 375 s |
-| model_fit: the tank's block runs and the fit alone | | 63 s | 64 s | 63 s |
-| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 4 s | 3 s |
-| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 47 s |
-| seq: reset test and 15 cases around the model | | | 34 s | |
+| osc | 300 ns, 10 ps | 77 s | 82 s | 84 s |
+| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 89 s at most, 1,314 s in all | |
+| tuning | 2 × 891 ns, 5 ps | 868 s | 868 s | 868 s |
+| pushing | 3 × 591 ns, 5 ps | 867 s | 867 s | 884 s |
+| step | 700 ns, 10 ps | 199 s | 195 s | 200 s |
+| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 176 s | 239 s | 209 s |
+| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 110 s | 115 s | 129 s |
+| wakeup_pulse | 600 ns, 10 ps | 177 s | 180 s | 202 s |
+| model: block runs, fit, model runs and transistor reference | 895 ns reference, 10 ps | 355 s | 369 s | 363 s |
+| model_fit: the tank's block runs and the fit alone | | 67 s | 68 s | 64 s |
+| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 4 s | 4 s |
+| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 50 s |
+| seq: reset test and 15 cases around the model | | | 35 s | |
 | flow report (the flow itself is built before sign-off, in about 45 s) | | | 1 s | |
-| core (signoff/core.toml) | 120 ns, 5 ps | 35 s | 35 s | 34 s |
-| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 121 s and 5 s |
+| core (signoff/core.toml) | 120 ns, 5 ps | | 43 s for the three corners' spec check | |
+| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 127 s and 5 s |
 
-A running whole-macro transient on the extracted core costs about 0.44 CPU-s per simulated ns at 5 ps and 0.25 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 85 minutes of wall time.
+A running whole-macro transient on the extracted core costs about 0.44 to 0.49 CPU-s per simulated ns at 5 ps and 0.25 to 0.28 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 90 minutes of wall time.

@@ -1,6 +1,7 @@
 * core: highest frequency of the drawn core alone with its inductor, bank code 0, VTUNE 1.0 V
 * the tail gate is biased by a 1/100 diode copy of the tail at 10 uA, in place of the amplitude loop
 .include ../ip/vco_ind.sp
+.include ../ip/vco_feed.sp
 
 vsup vdd 0 {vdd}
 vref vr 0 0.9
@@ -12,7 +13,8 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 x1 vdd 0 outp outn vtune vref b b b vea pd pdb vco_core
-x2 outp outn vco_ind
+x2 coilp coiln vco_ind
+x3 outp outn coilp coiln 0 vco_feed
 xl1 outp 0 cap_cmim w=5.77u l=5.77u
 xl2 outn 0 cap_cmim w=5.77u l=5.77u
 

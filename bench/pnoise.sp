@@ -15,7 +15,8 @@ vpd pd 0 {vdd*pdstate}
 vpdb pdb 0 {vdd}
 
 x1 vdd 0 outp outn vtune vref b0 b1 b2 vea pd pdb vco_core
-x2 outp outn vco_ind
+x2 coilp coiln vco_ind
+x8 outp outn coilp coiln 0 vco_feed
 xl1 outp 0 cap_cmim w=5.77u l=5.77u
 xl2 outn 0 cap_cmim w=5.77u l=5.77u
 

@@ -516,6 +516,12 @@ def _pair_length(design):
     if "pair_length" in stack:
         rules = "rules" if len(used["failed"]) > 1 else "rule"
         lines[-1] += f" It fails the {listing(used['failed'])} {rules}." if used["failed"] else " It passes every rule."
+    if used["failed"] and "start_bench" in stack:
+        lines += ["", "Because the rules cannot all hold, the start-up margin at slow is shown by transistors "
+                  f"instead. The {stack['start_bench']} bench runs the extracted core with its coil and feed "
+                  "lines at bank code 7 and VTUNE 0.2 V, where the tank loss is highest, lowers the tail "
+                  "current until a 1 mV kick no longer grows, and compares the least current that starts with "
+                  "the current of the tail fully on. The README gives its figures."]
     return lines
 
 

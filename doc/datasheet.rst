@@ -421,6 +421,38 @@ Verilog-A model
 
 model/vco.va (module vco_model) has the ports of the macro and one more, ENV, which carries the differential amplitude envelope. It is fitted at each corner by the model bench from block runs of the same netlists that the sign-off simulates and compared with a transistor reference on the macro at seven points of the tuning plane. Its frequency reads 0.04 to 0.23 % low at every point, and its wake-up is 6 to 11 % shorter than the transistors'. The model has no varactor bias bypass. Its default parameters are the fit at tt.
 
+Inductor and feed lines
+-----------------------
+
+The tank inductor is not part of the drawn core. The macro is designed for a 2.0 nH differential coil with 2.56 ohm of series loss at its terminals (Q = 12 at 2.44 GHz), placed so that two TopMetal2 feed lines, 100 um long and 10 um wide at a 40 um pitch, join its terminals to the core's straps. The core sees the coil and the feed lines together at its straps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Source
+   * - coil, at its terminals
+     - 2.0 nH, 2.56 ohm in series
+     - vco_ind, a lumped model
+   * - each feed line, self inductance and coupling
+     - 65.2 pH, k = 0.297
+     - vco_feed, from the floorplan's geometry
+   * - feed lines, loop inductance
+     - 91.7 pH
+     - same
+   * - each feed line, series resistance at 2.44 GHz
+     - 0.202 ohm at 27 °C (0.152 at −40 °C, 0.245 at 85 °C)
+     - same, highest TopMetal2 sheet resistance
+   * - each feed line, capacitance to the substrate
+     - 10 fF, split between its ends
+     - same
+   * - at the straps, differential
+     - 2.092 nH, 2.96 ohm in series at 27 °C
+     - sum of the above
+
+A coil or feed line of another length moves the band. The band's edges keep about 30 MHz or more beyond 2.36 and 2.52 GHz with the values above, which is about 2.4 % of the strap inductance.
+
 Layout
 ------
 

@@ -1,6 +1,7 @@
 * copper-tank top level
 .include vco_core.sp
 .include vco_ind.sp
+.include vco_feed.sp
 .include vco_det.sp
 .include vco_ea.sp
 .include vco_bias.sp

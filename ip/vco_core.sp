@@ -10,8 +10,9 @@ X2 OUTP OUTN VTUNE VREF VSS VDD PD PDB B0 B1 B2 vco_varactor
 X3 OUTP OUTN B0 B1 B2 VREF VDD VSS vco_bank
 X4 VDD VT VEA PD PDB vco_tail
 
-* fixed tank capacitance, differential to save area
-XC1 OUTP OUTN cap_cmim w=28.2u l=28.2u
+* fixed tank capacitance, differential to save area. trimmed with the feed lines in place, so
+* that the extracted core keeps 30 MHz above 2.52 GHz at slow, code 0, VTUNE 1.0 V
+XC1 OUTP OUTN cap_cmim w=26.2u l=26.2u
 
 * VTUNE decoupling against the varactors' common-mode current at 2 f0
 XC2 VTUNE VSS cap_cmim w=20u l=20u

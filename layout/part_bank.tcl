@@ -36,7 +36,9 @@ proc draw_bank {} {
 
     # generated devices
     set unit_cap [magic::gencell_makecell sg13g2::cap_cmim w 11.55 l 11.55]
-    set fixed_cap [magic::gencell_makecell sg13g2::cap_cmim w 28.2 l 28.2]
+    set fixed_side 26.2
+    set fixed_half [expr {$fixed_side / 2}]
+    set fixed_cap [magic::gencell_makecell sg13g2::cap_cmim w $fixed_side l $fixed_side]
     set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5 l 0.13 nf 6 \
         viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1]
     set pull_down [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 \
@@ -177,10 +179,10 @@ proc draw_bank {} {
     # fixed tank capacitor, top plate to OUTP
     bank_place $fixed_cap 0 $centre $fixed_y
     bank_paint metal6 [expr {$centre - 22}] [expr {$fixed_y - 5}] \
-        [expr {$centre - 13.5}] [expr {$fixed_y + 5}]
+        [expr {$centre - $fixed_half + 0.6}] [expr {$fixed_y + 5}]
     bank_paint via6 [expr {$centre - 22}] [expr {$fixed_y - 5}] \
         [expr {$centre - 18}] [expr {$fixed_y + 5}]
-    bank_paint metal5 [expr {$centre + 14.0}] [expr {$fixed_y - 5}] \
+    bank_paint metal5 [expr {$centre + $fixed_half - 0.1}] [expr {$fixed_y - 5}] \
         [expr {$centre + 22.5}] [expr {$fixed_y + 5}]
     bank_paint metal6 [expr {$centre + 17.4}] [expr {$fixed_y - 5.2}] \
         [expr {$centre + 22.6}] [expr {$fixed_y + 5.2}]

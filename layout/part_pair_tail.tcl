@@ -145,7 +145,7 @@ proc draw_pair_tail {} {
 
     # nmos pair
     set n0 34.6
-    lassign [pair_tail_pair np sg13_lv_nmos 0.3 16 $c $n0 1 [expr {$outp_left + 0.5}] [expr {$outn_right - 0.5}]] nl nr
+    lassign [pair_tail_pair np sg13_lv_nmos 0.3 26 $c $n0 1 [expr {$outp_left + 0.5}] [expr {$outn_right - 0.5}]] nl nr
     pair_tail_stack [expr {$outp_left + 0.5}] [expr {$n0 - 0.9}] [expr {$outp_left + 3.5}] [expr {$n0 + 1.45}]
     pair_tail_stack [expr {$outn_right - 3.5}] [expr {$n0 + 3.55}] [expr {$outn_right - 0.5}] [expr {$n0 + 5.9}]
 

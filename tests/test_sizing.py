@@ -140,7 +140,7 @@ def ruled(stack, **changes):
     """The stack without a hand-set pair length, with a tank and stack current that the
     synthetic devices pass at the longer candidates."""
     values = {key: value for key, value in stack.items() if key != "pair_length"}
-    return {**values, "tank_resistance": 400.0, "slow_current": 500.0, **changes}
+    return {**values, "tank_resistance": 320.0, "slow_current": 600.0, **changes}
 
 
 def test_pair_gets_longest_length_that_passes(table):
@@ -150,7 +150,7 @@ def test_pair_gets_longest_length_that_passes(table):
     assert design.pair_length == 0.5
     assert "L = 0.5 um is used." in sizing.render(design)
 
-    tight = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=0.8), devices)
+    tight = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=1.0), devices)
     assert verdicts(tight)[0.5] == ["capacitance"]
     assert tight.pair_length == 0.3
 
@@ -166,11 +166,13 @@ def test_pair_length_set_by_hand_is_judged(table):
     assert design.widths["pair_nmos"] == sizing.size(devices["pair_nmos"], synthetic_fits(), 0.3).width
     assert ("No candidate passes all three rules, so L = 0.3 um is set in the device table. "
             "It fails the capacitance rule.") in sizing.render(design)
+    assert "the start-up margin at slow is shown by transistors instead. The core_start bench" in sizing.render(design)
 
     design = sizing.Design(synthetic_fits(), ruled(stack, pair_capacitance=2.0, pair_length=0.4), devices)
     assert 0.4 in verdicts(design)
     assert design.pair_length == 0.4
     assert "where the rules would choose 0.5 um. It passes every rule." in sizing.render(design)
+    assert "shown by transistors" not in sizing.render(design)
 
 
 def test_pair_without_a_passing_length_is_rejected(table):

@@ -14,7 +14,7 @@ Values are at the typical corner.
 
 | Block | Instances | Type | I_D (uA) | i_d | L (um) | W (um) | ng | gm/ID (1/V) | V_GS (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| vco_pair | XM1 XM2 | nmos | 430 | 9.04 | 0.3 | 79.98 | 16 | 14.6 | 0.384 |
+| vco_pair | XM1 XM2 | nmos | 430 | 5.5625 | 0.3 | 129.98 | 26 | 17.1 | 0.353 |
 | vco_pair | XM3 XM4 | pmos | 430 | 9.5 | 0.2 | 159.87 | 32 | 13.6 | 0.492 |
 | vco_tail | XM2 | pmos | 860 | 83.5 | 0.5 | 99.91 | 20 | 6.1 | 0.689 |
 | vco_bias | XM3 XM4 XM9 | nmos | 10 | 25.2 | 2 | 4.00 | 1 | 10.4 | 0.376 |
@@ -78,7 +78,7 @@ Source and drain areas and perimeters of one device of each group, as the netlis
 
 | Block | Instances | W (um) | ng | as (um²) | ad (um²) | ps (um) | pd (um) |
 |---|---|---|---|---|---|---|---|
-| vco_pair | XM1 XM2 | 79.98 | 16 | 16.7 | 15.2 | 96.66 | 86.06 |
+| vco_pair | XM1 XM2 | 129.98 | 26 | 26.2 | 24.7 | 150.5 | 139.9 |
 | vco_pair | XM3 XM4 | 159.87 | 32 | 31.87 | 30.38 | 182.6 | 172 |
 | vco_tail | XM2 | 99.91 | 20 | 20.48 | 18.98 | 118.1 | 107.5 |
 | vco_tail | XM1 | 99.84 | 20 | 20.47 | 18.97 | 118 | 107.4 |
@@ -136,7 +136,7 @@ Every device that is sized for a current is shown at that current. The corners a
 
 | Block | Instances | i_d tt | i_d slow | i_d fast | gm/ID tt | gm/ID slow | gm/ID fast | V_GS tt | V_GS slow | V_GS fast |
 |---|---|---|---|---|---|---|---|---|---|---|
-| vco_pair | XM1 XM2 | 9.04 | 13.6 | 7.78 | 14.6 | 16.9 | 12.8 | 0.384 | 0.471 | 0.300 |
+| vco_pair | XM1 XM2 | 5.56 | 8.39 | 4.78 | 17.1 | 20.1 | 14.9 | 0.353 | 0.445 | 0.265 |
 | vco_pair | XM3 XM4 | 9.5 | 15.2 | 6.79 | 13.6 | 15.6 | 12.4 | 0.492 | 0.571 | 0.403 |
 | vco_tail | XM2 | 83.5 | 127 | 63.7 | 6.1 | 6.8 | 5.6 | 0.689 | 0.731 | 0.629 |
 | vco_bias | XM3 XM4 XM9 | 25.2 | 31.8 | 23.4 | 10.4 | 12.6 | 8.9 | 0.376 | 0.432 | 0.322 |
@@ -167,10 +167,10 @@ The core stack is V_GS of the NMOS pair plus V_SG of the PMOS pair, each at half
 
 | Corner | VDD (V) | V_GS,n (V) | V_SG,p (V) | V_DSsat tail (V) | Switch (V) | Stack (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 0.384 | 0.492 | 0.315 | 0.017 | 1.209 | -9 |
-| slow | 1.08 | 0.471 | 0.571 | 0.288 | 0.022 | 1.351 | -271 |
-| fast | 1.32 | 0.300 | 0.403 | 0.341 | 0.013 | 1.058 | 262 |
-| slow, trough | 1.0675 | 0.471 | 0.571 | 0.288 | 0.022 | 1.352 | -284 |
+| tt | 1.2 | 0.353 | 0.492 | 0.315 | 0.017 | 1.178 | 22 |
+| slow | 1.08 | 0.445 | 0.571 | 0.288 | 0.022 | 1.325 | -245 |
+| fast | 1.32 | 0.265 | 0.403 | 0.341 | 0.013 | 1.023 | 297 |
+| slow, trough | 1.0675 | 0.445 | 0.571 | 0.288 | 0.022 | 1.325 | -258 |
 
 The error amplifier input stack is VRP plus V_SG of the input pair plus V_DSsat of the input pair's current source. VRP is 0.25 V raised by the 10% set-point step to 0.275 V. The input pair's n-well is taken at its source.
 
@@ -187,18 +187,20 @@ The L of the NMOS pair is chosen from a list of candidates, while the PMOS pair 
 
 - Capacitance. Cox·W·L of one NMOS and one PMOS is at most 0.45 pF per side, so that the pair fits the frequency plan.
 - Stack. With the tail gate at VSS, the static stack of the NMOS pair, the PMOS pair, the tail and the power switch passes at least 800 uA at slow (1.08 V). The tail and the switch count as their channel resistance.
-- Conductance. At that current, or at the tail current if it is less, the negative conductance (gm_n + gm_p)/2 at slow is at least twice the tank loss of 1/295 S, that is 6.78 mS.
+- Conductance. At that current, or at the tail current if it is less, the negative conductance (gm_n + gm_p)/2 at slow is at least twice the tank loss of 1/259 S, that is 7.72 mS.
 
 The longest candidate that passes all three is used, unless the device table sets the length. Cox is 12.64 fF/um² for NMOS and 12.18 fF/um² for PMOS.
 
 | L (um) | W_n (um) | W_p (um) | Gate capacitance per side (fF) | Stack current at slow (uA) | (gm_n + gm_p)/2 at slow (mS) | Verdict |
 |---|---|---|---|---|---|---|
-| 0.13 | 42.05 | 159.87 | 458 | 280 | 3.08 | fails capacitance, stack and conductance |
-| 0.2 | 58.18 | 159.87 | 536 | 493 | 4.75 | fails capacitance, stack and conductance |
-| 0.3 | 79.98 | 159.87 | 693 | 674 | 5.99 | fails capacitance, stack and conductance |
-| 0.5 | 125.34 | 159.87 | 1182 | 844 | 7.09 | fails capacitance |
+| 0.13 | 68.33 | 159.87 | 502 | 336 | 3.76 | fails capacitance, stack and conductance |
+| 0.2 | 94.56 | 159.87 | 628 | 574 | 5.70 | fails capacitance, stack and conductance |
+| 0.3 | 129.98 | 159.87 | 882 | 771 | 7.15 | fails capacitance, stack and conductance |
+| 0.5 | 203.69 | 159.87 | 1677 | 955 | 7.88 | fails capacitance |
 
 No candidate passes all three rules, so L = 0.3 um is set in the device table. It fails the capacitance, stack and conductance rules.
+
+Because the rules cannot all hold, the start-up margin at slow is shown by transistors instead. The core_start bench runs the extracted core with its coil and feed lines at bank code 7 and VTUNE 0.2 V, where the tank loss is highest, lowers the tail current until a 1 mV kick no longer grows, and compares the least current that starts with the current of the tail fully on. The README gives its figures.
 
 ## Model fit
 

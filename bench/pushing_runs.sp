@@ -1,7 +1,7 @@
-* pushing runs at the bank code that the including deck sets
-* each run wakes up at 1.08 V and then ramps the supply over 100 ns to 1.20 and 1.32 V, about
-* twice the amplitude loop's time constant, so that the loop follows it. VTUNE is held, as the
-* varactor bias takes microseconds to follow it
+* pushing runs at the bank code that the including deck sets, with VTUNE at 0.2, 0.6 or 1.0 V
+* (point 0, 1 or 2). each run wakes up at 1.08 V and then ramps the supply over 100 ns to 1.20
+* and 1.32 V, about twice the amplitude loop's time constant, so that the loop follows it. VTUNE
+* is held, as the varactor bias takes microseconds to follow it
 .include ../ip/vco.sp
 .include common.sp
 
@@ -23,15 +23,11 @@ vpd pdx 0 pwl(0 1.08 {trel} 1.08 {trel+200p} 0)
 rpd pdx pd 50
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-foreach run 0 1 2
-  alterparam point=$run
-  reset
-  tran 5p 591n
-  set record = "pushing_{$run}.txt"
-  wrdata $record v(outp) v(outn)
-end
+tran 5p 591n
+wrdata pushing.txt v(outp) v(outn)
 .endc
 .end

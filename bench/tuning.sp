@@ -1,7 +1,8 @@
-* tuning: frequency and amplitude at every bank code and both ends of VTUNE
-* one wake-up at each end of VTUNE, then the bank code steps up by one every tcode. each
-* code change closes the varactor bias bypass for about 50 ns, which brings the gates back
-* to VREF after the tail current, and so the tank's common mode, has followed the new code
+* tuning: frequency and amplitude at every bank code, with VTUNE held at one end of its range
+* one wake-up, then the bank code steps up by one every tcode. each code change closes the
+* varactor bias bypass for about 50 ns, which brings the gates back to VREF after the tail
+* current, and so the tank's common mode, has followed the new code. ctank.runs runs the deck
+* at upper=0 and upper=1 at the same time
 .include ../ip/vco.sp
 .include common.sp
 
@@ -10,7 +11,7 @@
 
 vsup vs 0 {vdd}
 
-* VTUNE at one end of its range for the whole run, through 10 kohm
+* VTUNE through 10 kohm
 vtn vtn 0 {0.2+0.8*upper}
 rtn vtn vtune 10k
 
@@ -36,29 +37,25 @@ vpd pdx 0 pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
 rpd pdx pd 50
 
 .control
-set worst = 0
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vref) v(x1.x2.gp) v(x1.x2.gn)
-foreach run 0 1
-  alterparam upper=$run
-  reset
-  tran 5p 891n
-  set record = "tuning_{$run}.txt"
-  wrdata $record v(outp) v(outn)
+tran 5p 891n
+wrdata tuning.txt v(outp) v(outn)
 
-  * varactor gates against VREF in the last 20 ns before each code step
-  let vgate = (v(x1.x2.gp)+v(x1.x2.gn))/2 - v(vref)
-  let stop = 260n
-  while stop < 891n
-    let start = stop - 20n
-    meas tran vgate_mean avg vgate from=$&start to=$&stop
-    let offset = abs(vgate_mean)
-    if offset > $worst
-      set worst = "$&offset"
-    end
-    let stop = stop + 90n
+* varactor gates against VREF in the last 20 ns before each code step
+set worst = 0
+let vgate = (v(x1.x2.gp)+v(x1.x2.gn))/2 - v(vref)
+let stop = 260n
+while stop < 891n
+  let start = stop - 20n
+  meas tran vgate_mean avg vgate from=$&start to=$&stop
+  let offset = abs(vgate_mean)
+  if offset > $worst
+    set worst = "$&offset"
   end
+  let stop = stop + 90n
 end
 let vgate_offset_mv = $worst*1000
 print vgate_offset_mv

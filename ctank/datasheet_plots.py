@@ -30,15 +30,21 @@ class PlotError(RuntimeError):
 
 
 def post_arguments(bench, config=CONFIG):
-    """The post command's arguments of a bench, as signoff runs them."""
+    """The post command's arguments of a bench, as signoff runs them, or as ctank.runs passes
+    them on after its --."""
     benches = tomllib.loads(Path(config).read_text()).get("bench", [])
     found = [entry for entry in benches if entry.get("name") == bench]
-    if len(found) != 1 or "post" not in found[0]:
+    if len(found) != 1 or not found[0].keys() & {"post", "command"}:
         raise PlotError(f"{config}: no single bench {bench} with a post command")
-    words = shlex.split(found[0]["post"])
-    if words[:3] != ["python3", "-m", "ctank.post"]:
-        raise PlotError(f"{config}: bench {bench} is not measured by ctank.post")
-    return words[3:]
+    if "post" in found[0]:
+        words = shlex.split(found[0]["post"])
+        if words[:3] == ["python3", "-m", "ctank.post"]:
+            return words[3:]
+    else:
+        words = shlex.split(found[0]["command"])
+        if words[:3] == ["python3", "-m", "ctank.runs"] and "--" in words:
+            return words[words.index("--") + 1:]
+    raise PlotError(f"{config}: bench {bench} is not measured by ctank.post")
 
 
 def figures(bench, folder, config=CONFIG):

@@ -6,6 +6,7 @@ deck and is judged from its record. Prints failures, the number of failed checks
 import argparse
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +22,13 @@ EDGE = 200e-12
 STOP_GRACE = 2 * NS
 SETTLE_TOLERANCE = 0.1
 COLUMNS = ("v(pd)", "v(clk)", "v(ready)", "v(env)")
+
+# ngspice lowers the case of the whole .model line, sim_args included, so d_cosim is given this
+# link in the run folder and never the path of the compiled sequencer
+VVP_LINK = "vco_seq.vvp"
+NOT_OPENED = re.compile(r"unable to open|cannot open|can't open|could not open|failed to open|no such file",
+                        re.IGNORECASE)
+PORT_COUNTS = re.compile(r"mismatched XSPICE/co-simulator (\w+) counts: (\d+)/(\d+)")
 
 # loop parameters of the model that set its amplitude settling, scaled by the case's factor
 FASTER = ("p1", "slewrate", "dslew")
@@ -148,6 +156,8 @@ def kick_pwl(case):
 
 
 def deck(case, model_card, osdi, vvp, vdd, record):
+    if vvp != vvp.lower() or "/" in vvp or "\\" in vvp:
+        raise BenchError(f"d_cosim needs a lower-case name in the run folder, not {vvp!r}")
     bits = [(case.code >> bit) & 1 for bit in range(3)]
     return f"""* seq bench {case.name}: {case.kind}, loop speed x{case.speed:.3f}
 .model vco_fit vco_model {model_card}
@@ -316,13 +326,75 @@ def read_defaults(path, names):
     return values
 
 
+def link_sequencer(folder, vvp):
+    """Links the compiled sequencer into the run folder as VVP_LINK, once it is readable and
+    starts as a compiled Icarus design, so that no case starts an Icarus that quits at once."""
+    target = Path(vvp).resolve()
+    try:
+        with open(target, "rb") as handle:
+            head = handle.read(256).split(b"\n")
+    except OSError as error:
+        raise BenchError(f"{target}: {error.strerror}") from None
+    if len(head) < 2 or not head[0].startswith(b"#!") or not head[1].startswith(b":ivl_version"):
+        raise BenchError(f"{target} is not a compiled Icarus design")
+    link = Path(folder) / VVP_LINK
+    if link.is_symlink() or link.exists():
+        if link.resolve() == target:
+            return VVP_LINK
+        link.unlink()
+    link.symlink_to(target)
+    return VVP_LINK
+
+
+def unopened(log):
+    """The first line of ngspice's or Icarus's output that tells of a file not opened, or of a
+    co-simulator whose port counts differ from the instance's, or None."""
+    for line in log.splitlines():
+        counts = PORT_COUNTS.search(line)
+        if NOT_OPENED.search(line) or counts and counts[2] != counts[3]:
+            return line.strip()
+    return None
+
+
+def run_watched(text, folder, name):
+    """ngspice on one case, stopped at the first line that unopened() finds.
+
+    When Icarus quits at the start, ngspice's Icarus shim can deadlock at its next step and wait
+    with no CPU time for ever, so the output is read while it runs and the run is ended there."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    log_path = Path(folder) / f"{name}.log"
+    stopped = None
+    try:
+        with open(log_path, "w") as log, subprocess.Popen(
+                ["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, text=True,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, errors="replace") as process:
+            for line in process.stdout:
+                log.write(line)
+                if stopped is None and unopened(line):
+                    stopped = line.strip()
+                    process.kill()
+            process.wait()
+    except OSError as error:
+        raise BenchError(f"{name}: ngspice could not be started: {error}") from None
+    if stopped is not None:
+        raise BenchError(f"{name}: {stopped!r}, so the run was stopped; see {log_path}")
+    output = log_path.read_text()
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {process.returncode}; see {log_path}")
+    found = spice.failure(output)
+    if found is not None:
+        raise BenchError(f"{name}: {found!r} in {log_path}")
+    return output
+
+
 def run_case(case, folder, args, parameters):
     record = f"{case.name}.txt"
-    text = deck(case, model_card(parameters, case.speed), args.osdi, args.vvp, args.vdd, record)
+    text = deck(case, model_card(parameters, case.speed), args.osdi, args.vvp_link, args.vdd, record)
     try:
-        spice.run(text, folder, case.name)
+        run_watched(text, folder, case.name)
         wave = read_wrdata(folder / record, COLUMNS)
-    except (spice.SpiceError, WaveformError) as error:
+    except WaveformError as error:
         raise BenchError(f"{case.name}: {error}") from None
     traces = [wave.time] + [wave[column] for column in COLUMNS]
     failures = check(*traces[:3], traces[3], traces[4], args.vdd, args.n,
@@ -357,6 +429,7 @@ def main(argv=None):
         setattr(args, name, str(path))
 
     try:
+        args.vvp_link = link_sequencer(folder, args.vvp)
         parameters = read_defaults(args.model, FASTER + SLOWER)
         failures = 0
         settles = []

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 FAILURES = ("error", "timestep too small", "simulation(s) aborted", "could not be simulated",
-            "no such vector", "is not available")
+            "no such vector", "is not available", "unable to open")
 
 
 class SpiceError(RuntimeError):

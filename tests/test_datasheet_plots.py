@@ -30,6 +30,8 @@ def pushing_folder(folder, frequencies):
 def test_post_arguments_of_the_sign_off():
     arguments = datasheet_plots.post_arguments("tuning")
     assert arguments[0] == "tuning" and "--codes" in arguments
+    arguments = datasheet_plots.post_arguments("pushing")
+    assert arguments[0] == "pushing" and "--vdds" in arguments and "--run" not in arguments
 
 
 def test_post_arguments_failures(tmp_path):

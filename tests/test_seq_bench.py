@@ -1,3 +1,7 @@
+import os
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -127,3 +131,130 @@ def test_clock_holds_during_a_stop():
 def test_model_card_scales_the_loop():
     card = seq_bench.model_card({"p1": 1e4, "slewrate": 5e6, "dslew": 1e7, "tauf": 3e-9}, 2.0)
     assert "p1=20000" in card and "slewrate=1e+07" in card and "tauf=1.5e-09" in card
+
+
+# the compiled sequencer in d_cosim
+
+ROOT = Path(__file__).resolve().parents[1]
+VVP_HEAD = '#! /opt/sim/bin/vvp\n:ivl_version "13.0 (stable)" "(v13_0)";\n'
+COSIM = re.compile(r'^\.model\s+\S+\s+d_cosim\b.*sim_args\s*=\s*\[\s*"([^"]*)"', re.IGNORECASE | re.MULTILINE)
+
+
+def capital_root(tmp_path):
+    """A checkout and run folder whose paths hold capitals, as in a clean clone."""
+    root = tmp_path / "Clean-Clone"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "model").mkdir(parents=True)
+    (root / "build" / "rtl" / "vco_seq.vvp").write_text(VVP_HEAD)
+    (root / "build" / "model" / "vco.osdi").write_text("")
+    folder = root / "build" / "Signoff-Run"
+    folder.mkdir()
+    return root, folder
+
+
+def test_deck_names_the_sequencer_without_a_path(tmp_path, monkeypatch):
+    root, folder = capital_root(tmp_path)
+    decks = []
+
+    def fake_run(text, where, name):
+        decks.append(text)
+        raise seq_bench.BenchError("stop after the first deck")
+
+    monkeypatch.setattr(seq_bench, "run_watched", fake_run)
+    monkeypatch.chdir(root)
+    assert seq_bench.main(["--dir", str(folder), "--model", str(ROOT / "model" / "vco.va")]) == 1
+    assert len(decks) == 1
+    lines = [line for line in decks[0].splitlines() if "d_cosim" in line]
+    assert len(lines) == 1
+    for line in lines:
+        assert line == line.lower()
+        assert "/" not in line and "clean-clone" not in line
+    name = COSIM.search(decks[0])[1]
+    assert (folder / name).resolve() == (root / "build" / "rtl" / "vco_seq.vvp").resolve()
+
+
+def test_deck_refuses_a_path_for_the_sequencer():
+    case = seq_bench.make_cases(1, 7, N)[0]
+    for name in ("/tmp/Clean-Clone/build/rtl/vco_seq.vvp", "build/rtl/vco_seq.vvp", "VCO_SEQ.vvp"):
+        with pytest.raises(seq_bench.BenchError, match="lower-case name"):
+            seq_bench.deck(case, "", "vco.osdi", name, VDD, "case00.txt")
+
+
+def test_sequencer_link(tmp_path):
+    root, folder = capital_root(tmp_path)
+    first = root / "build" / "rtl" / "vco_seq.vvp"
+    assert seq_bench.link_sequencer(folder, first) == seq_bench.VVP_LINK
+    assert (folder / seq_bench.VVP_LINK).resolve() == first.resolve()
+
+    # a second design replaces the link
+    second = root / "other.vvp"
+    second.write_text(VVP_HEAD)
+    seq_bench.link_sequencer(folder, second)
+    assert (folder / seq_bench.VVP_LINK).resolve() == second.resolve()
+
+    # Icarus is never started on a file that it cannot read
+    with pytest.raises(seq_bench.BenchError, match="No such file"):
+        seq_bench.link_sequencer(folder, root / "missing.vvp")
+    for text in ("", "#! /opt/sim/bin/vvp\n", "module vco_seq;\nendmodule\n"):
+        second.write_text(text)
+        with pytest.raises(seq_bench.BenchError, match="not a compiled Icarus design"):
+            seq_bench.link_sequencer(folder, second)
+
+
+def fake_ngspice(folder, monkeypatch, lines, status=0, hang=False):
+    """An ngspice on PATH that prints the given lines, writes a passing record and then either
+    exits or, as the deadlocked shim does, waits without end."""
+    tools = folder / "tools"
+    tools.mkdir(exist_ok=True)
+    time, pd, clk, ready, env = traces(ready_at=nominal_ready())
+    with open(folder / "record.txt", "w") as handle:
+        handle.write(" time v(pd) v(clk) v(ready) v(env)\n")
+        np.savetxt(handle, np.column_stack([time, pd, clk, ready, env]), fmt="% .8e")
+    script = ["#!/bin/sh", f'cp "{folder / "record.txt"}" "${{2%.sp}}.txt"']
+    script += [f"echo '{line}'" for line in lines]
+    script += ["exec sleep 20" if hang else f"exit {status}"]
+    (tools / "ngspice").write_text("\n".join(script) + "\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+
+
+def case_run(tmp_path):
+    case = seq_bench.make_cases(1, 7, N)[0]
+    args = seq_bench._parser().parse_args([])
+    args.vvp_link, args.osdi = seq_bench.VVP_LINK, "vco.osdi"
+    parameters = {name: 1.0 for name in seq_bench.FASTER + seq_bench.SLOWER}
+    return lambda: seq_bench.run_case(case, tmp_path, args, parameters)
+
+
+def test_a_clean_run_is_judged(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, ["Circuit: * seq bench", "No. of Data Rows : 100"])
+    failures, _ = case_run(tmp_path)()
+    assert isinstance(failures, list)
+    assert "No. of Data Rows" in (tmp_path / "case00.log").read_text()
+
+
+@pytest.mark.parametrize("line", ["/tmp/clean-clone/build/rtl/vco_seq.vvp: Unable to open input file.",
+                                  "Error: cannot open file vco.osdi",
+                                  "could not open library ivlng",
+                                  "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0."])
+def test_a_file_not_opened_stops_and_voids_the_case(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, monkeypatch, ["Circuit: * seq bench", line], hang=True)
+    with pytest.raises(seq_bench.BenchError, match="case00: .*the run was stopped"):
+        case_run(tmp_path)()
+    assert line in (tmp_path / "case00.log").read_text()
+
+
+def test_unopened_lines():
+    assert seq_bench.unopened("note\nvvp: Unable to open input file.\n") == "vvp: Unable to open input file."
+    assert seq_bench.unopened("Warning: mismatched XSPICE/co-simulator output counts: 1/1.\n") is None
+    assert seq_bench.unopened("Circuit: * seq bench\nNo. of Data Rows : 100\n") is None
+
+
+@pytest.mark.parametrize("lines, status, message", [
+    (["Circuit: * seq bench", "No. of Data Rows : 100"], 1, "exited with 1"),
+    (["Circuit: * seq bench", "doAnalyses: TRAN:  Timestep too small"], 0, "Timestep too small"),
+])
+def test_a_failed_run_voids_the_case(tmp_path, monkeypatch, lines, status, message):
+    fake_ngspice(tmp_path, monkeypatch, lines, status=status)
+    with pytest.raises(seq_bench.BenchError, match=message):
+        case_run(tmp_path)()

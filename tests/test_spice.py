@@ -22,6 +22,7 @@ def test_failure_lines():
     assert spice.failure(log) is None
     assert spice.failure(log + "Error on line 3 or its substitute:\n") == "Error on line 3 or its substitute:"
     assert spice.failure("doAnalyses: TRAN:  Timestep too small\n") is not None
+    assert spice.failure(log + "vco_seq.vvp: Unable to open input file.\n") is not None
 
 
 def test_run(tmp_path):

@@ -4,13 +4,17 @@
 
 .param trel=20n tkick={trel+2n} tstep=360n dvref=0.09
 
-vsup vs 0 pulse({vdd-0.0125} {vdd+0.0125} 0 1n 1n 4n 10n)
+* code 7 and VTUNE 1.0 V give the largest overshoot of the step sweep at slow
+* ripple=0 holds the supply at its mean
+.param code=7 vtune=1.0 ripple=1
 
-vtn vtn 0 0.6
+vsup vs 0 pulse({vdd-0.0125*ripple} {vdd+0.0125*ripple} 0 1n 1n 4n 10n)
+
+vtn vtn 0 {vtune}
 rtn vtn vtune 10k
-vb0 b0x 0 {vdd}
-vb1 b1x 0 {vdd}
-vb2 b2x 0 0
+vb0 b0x 0 {vdd*(code-2*floor(code/2))}
+vb1 b1x 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2x 0 {vdd*floor(code/4)}
 rb0 b0x b0 50
 rb1 b1x b1 50
 rb2 b2x b2 50

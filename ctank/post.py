@@ -214,7 +214,15 @@ def step(args, folder):
     if final[0] <= step_time:
         raise InputError("the final window starts before the step")
 
+    # drop the points whose smoothing span runs past either end of the record, where the
+    # truncated average passes the supply ripple's am and gives a false peak at the end
     middles, swings = _envelope(wave, args.smooth_ns)
+    half_span = 0.5 * args.smooth_ns * NS
+    whole = (middles - half_span >= middles[0]) & (middles + half_span <= middles[-1])
+    if whole.sum() < 2:
+        raise MeasureError(f"{wave.path}: the record is shorter than the smoothing span")
+    middles, swings = middles[whole], swings[whole]
+    final = (final[0], min(final[1], float(middles[-1])))
     percent, initial, settled = measure.overshoot(middles, swings, step_time, before, final)
     return [
         ("vpp_before_v", initial),

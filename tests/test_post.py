@@ -318,8 +318,8 @@ def test_pushing_failures(tmp_path, capsys):
 
 # step
 
-def step_file(folder, initial, final, ripple=0.0):
-    time = uneven_time(350 * NS, seed=6)
+def step_file(folder, initial, final, ripple=0.0, stop=350 * NS):
+    time = uneven_time(stop, seed=6)
     vpp = second_order(time, 100 * NS, initial, final)
     vpp = vpp * (1 + ripple * np.sin(2 * np.pi * 100e6 * time))
     write_wrdata(folder / "step.txt", time, outputs(time, 2.44e9, vpp))
@@ -344,6 +344,20 @@ def test_step_smoothing_removes_ripple(tmp_path, capsys):
     _, smoothed, _ = run(["step", "--dir", str(tmp_path), "--smooth-ns", "10"] + STEP, capsys)
     assert raw["overshoot_pct"] > OVERSHOOT + 5
     assert smoothed["overshoot_pct"] == pytest.approx(OVERSHOOT, abs=1.0)
+
+
+@pytest.mark.parametrize("stop_ns", [346, 356])
+def test_step_ignores_the_smoothing_edge(tmp_path, capsys, stop_ns):
+    # the supply ripple's am, as at the slow corner, with the record ending mid-period
+    step_file(tmp_path, 0.76, 0.84, ripple=0.06, stop=stop_ns * NS)
+    _, figures, _ = run(["step", "--dir", str(tmp_path), "--smooth-ns", "10"] + STEP, capsys)
+    assert figures["overshoot_pct"] == pytest.approx(OVERSHOOT, abs=1.5)
+    assert figures["vpp_after_v"] == pytest.approx(0.84, rel=2e-3)
+
+
+def test_step_smoothing_longer_than_record_fails(tmp_path, capsys):
+    step_file(tmp_path, 0.8, 0.88)
+    fails(["step", "--dir", str(tmp_path), "--smooth-ns", "400"] + STEP, capsys, "shorter than the smoothing")
 
 
 def test_step_failures(tmp_path, capsys):

@@ -315,20 +315,79 @@ def worst_error_pct(model, reference):
 # release from power-down
 
 def fit_common_mode(time, level, release):
-    """Power-down level, working level and slew rate of the detector's common mode."""
+    """The detector's common mode after release: its power-down level, its lift at release, the
+    delay before it slews, the slew rate and its working level."""
     time = _array("time", time, 8)
     level = _array("common mode", level, 8)
     before = level[time <= release]
     if not len(before) or time[-1] <= release:
         raise FitError("the record must hold the release")
     held, final = float(np.mean(before)), float(np.mean(level[-max(len(level) // 20, 2):]))
-    if held - final < 0.05:
-        raise FitError(f"the detector's common mode does not fall at release ({held:.3g} to {final:.3g} V)")
-    share = (level - final) / (held - final)
-    middle = (time > release) & (share < 0.75) & (share > 0.25)
+    after = time > release
+    top = int(np.argmax(np.where(after, level, -np.inf)))
+    peak = max(float(level[top]), held)
+    if peak - final < 0.05:
+        raise FitError(f"the detector's common mode does not fall after release ({peak:.3g} to {final:.3g} V)")
+    share = (level - final) / (peak - final)
+    middle = (time > time[top]) & (share < 0.75) & (share > 0.25)
     if middle.sum() < 4:
         raise FitError("too few points on the common mode's slew")
-    return dict(vdpd=held, vdw=final, dslew=-slope(time[middle], level[middle], "common mode"))
+    rate, start = np.polyfit(time[middle], level[middle], 1)
+    if rate >= 0:
+        raise FitError("the common mode's slew does not fall")
+    delay = max((peak - start) / rate - release, 0.1e-9)
+    return dict(vdpd=held, vdw=final, dslew=-float(rate), dlift=peak - held, tdly=float(delay))
+
+
+def crossing(time, values, level, after):
+    """First time after a given time at which a record crosses a level, either way."""
+    time = _array("time", time, 2)
+    values = _array("values", values, 2)
+    if len(time) != len(values):
+        raise FitError("crossing: lengths differ")
+    later = np.nonzero(time >= after)[0]
+    if not len(later):
+        raise FitError("crossing: the record ends before the start")
+    first = later[0]
+    side = np.sign(values[first:] - level)
+    flips = np.nonzero(side[1:] != side[0])[0]
+    if side[0] == 0 or not len(flips):
+        raise FitError(f"the record does not cross {level:.4g} after {after:.4g} s")
+    index = first + flips[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def gate_kick(time, common, kgc, taug):
+    """Gate offset of the model: the common mode's changes pass at kgc and decay over taug."""
+    offset = np.zeros(len(time))
+    for index in range(1, len(time)):
+        decay = math.exp(-(time[index] - time[index - 1]) / taug)
+        offset[index] = offset[index - 1] * decay + kgc * (common[index] - common[index - 1])
+    return offset
+
+
+def fit_gate_kick(time, common, offset):
+    """Share of a common-mode step that reaches the varactor gates, and their time constant
+    back to VREF through the closed bypass."""
+    time = _array("time", time, 8)
+    common = _array("common mode", common, 8)
+    offset = _array("gate offset", offset, 8)
+    if not len(time) == len(common) == len(offset) or (np.diff(time) <= 0).any():
+        raise FitError("gate records differ in length or time does not increase")
+    if np.ptp(common) < 0.05:
+        raise FitError("the common mode does not step")
+    offset = offset - offset[0]
+    peak = offset[np.argmax(np.abs(offset))]
+    if abs(peak) < 0.2 * np.ptp(common):
+        raise FitError("the gates do not follow the common-mode step")
+
+    def residual(x):
+        return (gate_kick(time, common, x[0], math.exp(x[1])) - offset) * 100
+
+    start = [peak / np.ptp(common), math.log(10e-9)]
+    x = _check("gate kick", least_squares(residual, start, bounds=([0, math.log(0.1e-9)], [1, math.log(1e-6)])))
+    return dict(kgc=float(x[0]), taug=math.exp(x[1]))
 
 
 def amplifier_release(parameters, time, u, common, pd, vdd, tpd=0.2e-9, tpre=1e-9, substeps=4):

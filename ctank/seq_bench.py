@@ -294,9 +294,11 @@ def check(time, pd, clk, ready, env, vdd, n, exact_count=True):
 
 
 def settle_time(time, pd, env, vdd):
-    """From the first release to the envelope within 10 % for good, for the record's spread."""
+    """From the last release to the envelope within 10 % for good, for the record's spread.
+    The last stretch of PD low always lasts a whole wake-up, where an earlier one can end in a
+    pulse before the amplitude has settled."""
     segments = _segments(time, pd, vdd / 2)
-    release, end = segments[0]
+    release, end = segments[-1]
     inside = (time >= release) & (time < end)
     span = (time[inside], env[inside])
     final_start = end - 20 * NS

@@ -442,7 +442,7 @@ The tank inductor is not part of the drawn core. The macro is designed for a 2.0
      - 91.7 pH
      - same
    * - each feed line, series resistance at 2.44 GHz
-     - 0.202 ohm at 27 °C (0.152 at −40 °C, 0.245 at 85 °C)
+     - 0.202 ohm at 27 °C (0.151 at −40 °C, 0.247 at 85 °C)
      - same, highest TopMetal2 sheet resistance
    * - each feed line, capacitance to the substrate
      - 10 fF, split between its ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 is met by the power-up rule of the PD pin and the sequencer's reset test. Rows F1 to F10 come from a review of the first circuit.
+The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 is met by the power-up rule of the PD pin and the sequencer's reset test. Rows F1 to F10 come from a review of the first circuit. Rows G1 to G8 come from a review of the built macro on its extracted core, and T1 to T5 from a reading of the planned feed lines, ripple regulator, deep power-down and quiet loop; both are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,78 @@ The plan was read against the specification before any circuit was drawn. Each f
      - medium
      - The model bench's transistor reference adds code 3 at VTUNE 0.45 V, and its fit's block runs use VTUNE 0.15, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.05 V, none of the reference points. The reference is one wake-up at each corner with the code and VTUNE stepped while running, re-biased by each code change.
      - model (model_frequency, model_wakeup) at every corner: 0.18 to 0.23 % and 5.8 to 11.0 % in the CI run of the README's results
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G7
+     - The sequencer's bench wrote the absolute path of its compiled design into the d_cosim line, which ngspice lowers in case. In a clone under a folder with capitals Icarus could not open the file and logic_bench read 13 failures, and in the planted fault's rerun a case hung with ngspice idle until signoff's time-out.
+     - high
+     - The bench links the design into its run folder under a lower-case name and refuses a deck whose d_cosim line holds a path or a capital. A line of output that tells of a file not opened, or of co-simulator port counts that differ from the instance's, ends the run and voids the case, so the state that hung now fails at set-up. The cause of the hang is in the note on the sequencer's bench in a folder with capitals.
+     - seq in CI; tests of the deck from a root with capitals and of an unopened file; the clean-clone CI run under a folder with capitals
+   * - G1
+     - The coil's feed lines carried no inductance or loss. With them the extracted core read 2.519 GHz at slow, code 0, VTUNE 1.0 V, and the pair's negative conductance at slow fell to 1.55 times the tank loss against the sizing rule of twice.
+     - high
+     - vco_feed holds the two TopMetal2 runs with their self and mutual inductance, AC resistance and capacitance from the floorplan's geometry, in every bench with the coil. XC1 is 26.2 um a side. The NMOS pair is 130/0.3 um, the widest in one row. The sizing rules still conflict, so the start-up margin at slow is a row of its own by transistors. The datasheet gives the inductance and loss at the straps.
+     - core_fmax_margin (2.55 GHz) and core_start_margin (2) in core.toml, tuning_low_margin (2.33 GHz), tuning_low and tuning_high at every corner
+   * - G4
+     - The set-point step at slow read 16.8 to 18.3 % at code 7 against the 15 % row, while the CI bench ran at code 3, VTUNE 0.6 V, and the amplifier's own margin row could not see the loop gain's change with the tank loss.
+     - high
+     - The step post took a false peak at the record's end, where the 10 ns average spans only part of a ripple period. It now drops the smoothed points whose span runs past either end. With it the sweep over codes 0, 3, 5 and 7 and VTUNE 0.2, 0.6 and 1.0 V at the three corners reads at most 8.2 % (slow, code 7, VTUNE 1.0 V), and the loop crosses over at 4.0 to 6.6 MHz with 79 to 83 degrees of phase margin from tones injected at VEA, so the loop was not changed. The CI step bench runs at code 7, VTUNE 1.0 V. Held at its mean, the supply gives 6.1 % there, so the ripple adds about 2 points.
+     - step at its worst point at every corner; `make step_sweep` and `make step_tone`, doc/step_sweep.rst
+   * - G8
+     - The model bench judged wake-up at one point only. From code 3 at VTUNE 0.6 V the model woke in 54 ns at slow against the transistors' 81.5 ns.
+     - high
+     - The model bench takes the worst of three wake-ups, code 0 at VTUNE 0.2 V, code 3 at 0.6 V and code 7 at 1.0 V. The model gained the varactor gates' kick from the tank's common mode at release and their return through the closed bypass, the bypass's tank loss, and the detector common mode's lift and delay at release, each fitted from block runs. The worst error is 9.0 % at slow, 4.7 % at tt and 6.0 % at fast in the runs of the note on the model's wake-up across the band.
+     - model (model_wakeup) as the worst of three wake-ups at every corner
+   * - G2
+     - Supply ripple at 100 and 20 MHz reaches the tail current at rates that the loop cannot follow, which gives spectral sidebands of −32 to −34 dBc at ±100 MHz and down to −24 dBc at 20 MHz at slow.
+     - high
+     - Not yet mended. A spur bench and a replica-biased regulator on the tail gate are the next work.
+     - none yet
+   * - G3
+     - Power-down sinks the whole 10 uA of IREF, and the start preset is fed from it, so the system cannot simply switch the reference off.
+     - high
+     - Not yet mended. A deep power-down with IREF off while PD is high is later work.
+     - none yet
+   * - G5
+     - The model has no varactor gate node and no VDD term in the tail, so its tuning gain at 1 MHz is 12 to 14 % high and it shows no ripple sideband.
+     - medium
+     - Not yet mended. The model is to gain the gate node, its bias and the supply terms with own agreement rows.
+     - none yet
+   * - G6
+     - The phase-noise loop term is an open-loop bound with a small-signal sensitivity, 11 dB pessimistic at fast and 23 dB at tt.
+     - high
+     - Not yet mended. A closed-loop term and a quiet loop after READY are later work. The stretch phase-noise row stays printed as missed.
+     - pnoise at every corner (stretch row, gates nothing)
+   * - T1
+     - A series regulator in the tail's source leaves no headroom at slow.
+     - high
+     - The plan regulates at the tail gate instead. No regulator is built yet.
+     - none yet
+   * - T2
+     - Rejection sized from the FM sideband alone misses the AM, and feedback cannot give 25 dB at 100 MHz.
+     - high
+     - The plan sets its targets from the larger of AM and FM and uses matched feed-forward. Not built yet.
+     - none yet
+   * - T3
+     - IREF feeds three preset legs and the whole amplifier and detector bias at release, so a late or absent IREF upsets the start.
+     - high
+     - The plan adds a pin rule, one own preset leg and bias-good gating. Not built yet.
+     - none yet
+   * - T4
+     - A quiet loop settles a bank-code change over tens of microseconds after the bypass has released.
+     - high
+     - The plan returns the loop to its fast mode on any code edge. Not built yet.
+     - none yet
+   * - T5
+     - The additions cost about 85 CPU-min against the sign-off's budget.
+     - medium
+     - Tuning and pushing run their wake-ups as separate runs at once, so no run is near the time limit. The README's CPU table is from a clean-clone CI run.
+     - README CPU table from a clean-clone CI run

@@ -15,7 +15,7 @@ K1 L1 L2 0.297
 
 * 10 squares at the process's highest TopMetal2 sheet resistance, 14.5 mohm, is 0.145 ohm dc;
 * the skin depth of 2.1 um leaves t / (2 delta (1 - exp(-t / 2 delta))) = 1.39 times that at
-* 2.44 GHz. tc1 is the sheet resistance's, so 85 C reads 0.245 ohm and -40 C 0.152 ohm
+* 2.44 GHz. tc1 is the sheet resistance's, so 85 C reads 0.247 ohm and -40 C 0.151 ohm
 R1 AP COILP 0.202 tc1=3.8e-3
 R2 AN COILN 0.202 tc1=3.8e-3
 

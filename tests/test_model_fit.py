@@ -112,6 +112,18 @@ def test_release_recovered():
     fitted = model_fit.fit_common_mode(time, common, 5e-9)
     assert (fitted["vdpd"], fitted["vdw"]) == pytest.approx((0.9, 0.28), abs=1e-3)
     assert fitted["dslew"] == pytest.approx(20e6, rel=1e-3)
+    assert fitted["dlift"] == pytest.approx(0, abs=1e-3)
+    assert fitted["tdly"] == pytest.approx(0, abs=0.3e-9)
+
+    # lifted by 0.12 V over 4 ns at release, then slewing from 19 ns
+    lifted = np.where(time < 5e-9, 0.88, 0.88 + 0.12 * np.clip((time - 5e-9) / 4e-9, 0, 1))
+    lifted = np.where(time < 19e-9, lifted, np.maximum(1.0 - 20e6 * (time - 19e-9), 0.28))
+    fitted = model_fit.fit_common_mode(time, lifted, 5e-9)
+    assert (fitted["vdpd"], fitted["dlift"], fitted["vdw"]) == pytest.approx((0.88, 0.12, 0.28), abs=1e-3)
+    assert fitted["tdly"] == pytest.approx(14e-9, abs=0.3e-9)
+    assert fitted["dslew"] == pytest.approx(20e6, rel=1e-3)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_common_mode(time, np.full(len(time), 0.9), 5e-9)
 
     amplifier = dict(a0=1800, p1=6e3, p2=5e8, slewrate=3.8e6, uos=5e-4, vsgm=0.69, vsglo=0.1, vsghi=1.1,
                      vsgpd=0.86, vdpd=0.9, vdw=0.28)
@@ -121,6 +133,36 @@ def test_release_recovered():
     assert fitted["vsgrel"] == pytest.approx(0.72, abs=2e-3)
     assert fitted["rdrift"] == pytest.approx(1.4e6, rel=0.05)
     assert fitted["trec"] == pytest.approx(20e-9, rel=0.1)
+
+
+def test_crossing_either_way():
+    time = np.linspace(0, 100e-9, 201)
+    rising = np.clip((time - 40e-9) / 10e-9, 0, 1) * 1.2
+    assert model_fit.crossing(time, rising, 0.6, 5e-9) == pytest.approx(45e-9)
+    assert model_fit.crossing(time, 1.2 - rising, 0.3, 5e-9) == pytest.approx(47.5e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.crossing(time, rising, 1.5, 5e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.crossing(time, rising, 0.6, 60e-9)
+
+
+def test_gate_kick_recovered():
+    time = np.concatenate((np.arange(0, 10e-9, 0.05e-9), np.arange(10e-9, 200e-9, 0.5e-9)))
+    common = 0.39 * np.clip((time - 5e-9) / 2e-9, 0, 1)
+    offset = model_fit.gate_kick(time, common, 0.85, 13e-9)
+
+    # a 2 ns ramp into a 13 ns decay peaks a little under the full share
+    assert 0.8 * 0.85 * 0.39 < offset.max() < 0.85 * 0.39
+    assert offset[-1] == pytest.approx(0, abs=1e-4)
+    fitted = model_fit.fit_gate_kick(time, common, offset)
+    assert fitted["kgc"] == pytest.approx(0.85, rel=1e-3)
+    assert fitted["taug"] == pytest.approx(13e-9, rel=1e-3)
+
+    # the gates held, or a common mode that never steps, give no fit
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_gate_kick(time, common, np.zeros(len(time)))
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_gate_kick(time, np.zeros(len(time)), offset)
 
 
 def test_worst_frequency_error_either_order():
@@ -151,11 +193,99 @@ def test_missing_or_garbled_results_raise():
 
 
 
+def test_worst_wake_error_either_order():
+    model = [80e-9, 60e-9, 100e-9]
+    reference = [84e-9, 81.5e-9, 105e-9]
+    worst = 100 * (1 - 60 / 81.5)
+    assert model_fit.worst_error_pct(model, reference) == pytest.approx(worst)
+    assert model_fit.worst_error_pct(model[::-1], reference[::-1]) == pytest.approx(worst)
+
+    # a model slower than the transistors counts as much as a faster one
+    assert model_fit.worst_error_pct([90e-9, 60e-9], [60e-9, 60e-9]) == pytest.approx(50)
+    assert model_fit.worst_error_pct([60e-9, 90e-9], [60e-9, 60e-9]) == pytest.approx(50)
+
+
 def test_tank_blocks_and_coil_from_the_macro():
     text = model_bench.blocks_for_tank(ROOT)
     assert "vco_ind" not in text
+    assert "vco_feed" in text
     assert any(line.split()[1:2] == ["VDDC"] and line.split()[-1] == "vco_core" for line in text.splitlines())
-    assert model_bench.coil(ROOT) == pytest.approx((2e-9, 2.56))
+
+    # ip/vco_feed.sp: 65.2 pH a side at k = 0.297, and 0.202 ohm a side with tc1 = 3.8e-3
+    loop = 2 * 65.2e-12 * (1 - 0.297)
+    assert model_bench.coil(ROOT, 27) == pytest.approx((2e-9 + loop, 2.56 + 0.404))
+    assert model_bench.coil(ROOT, 85)[1] == pytest.approx(2.56 + 0.404 * (1 + 3.8e-3 * 58))
+
+
+CASE = ROOT / "tests" / "cases" / "model_feed"
+
+
+def _case(tmp_path, edit=None):
+    """The small macro of tests/cases/model_feed, with one file changed by edit(name, text)."""
+    (tmp_path / "ip").mkdir()
+    for path in (CASE / "ip").iterdir():
+        text = path.read_text()
+        (tmp_path / "ip" / path.name).write_text(edit(path.name, text) if edit else text)
+    return tmp_path
+
+
+def test_feed_lines_of_a_small_netlist(tmp_path):
+    # 1.5 nH and 3 ohm of coil, two 100 pH runs at k = 0.25 drawn so that they aid, 0.3 ohm a side
+    inductance, resistance = model_bench.coil(CASE, 77)
+    assert inductance == pytest.approx(1.5e-9 + 200e-12 + 2 * 25e-12)
+    assert resistance == pytest.approx(3 + 0.6 * (1 + 2e-3 * 50))
+    assert model_bench.coil(CASE, 27)[1] == pytest.approx(3.6)
+
+    # drawn the usual way the runs' mutual comes off the loop
+    root = _case(tmp_path, lambda name, text: text.replace("L2 AN OUTN", "L2 OUTN AN"))
+    assert model_bench.coil(root, 27)[0] == pytest.approx(1.5e-9 + 200e-12 - 2 * 25e-12)
+
+    text = model_bench.blocks_for_tank(CASE)
+    assert "vco_ind" not in text
+    # the runs' wire loads move to the core's end, and the runs themselves leave the tank
+    assert "vco_feed" not in text
+    assert "XW1_X7 TP VSS cparasitic c=4f" in text and "XW2_X7 TN VSS cparasitic c=4f" in text
+    assert "X1 VDDC VSS TP TN" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XW1 OUTP VSS cparasitic", "XW1 AP VSS cparasitic"),
+    ("XW2 COILN VSS cparasitic", "XW2 COILN OUTN cparasitic"),
+    ("XW1 OUTP VSS cparasitic c=4f", "XW1 OUTP VSS cap_cmim w=4u l=4u"),
+])
+def test_feed_wire_load_off_a_run_fails(tmp_path, old, new):
+    root = _case(tmp_path, lambda name, text: text.replace(old, new) if name == "vco_feed.sp" else text)
+    with pytest.raises(model_bench.BenchError, match="not a wire load"):
+        model_bench.blocks_for_tank(root)
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("vco_blocks.sp", "X7 TP TN CP CN VSS vco_feed", ""),
+    ("vco_blocks.sp", "X2 CP CN vco_ind", ""),
+    ("vco_blocks.sp", "X2 CP CN vco_ind", "X2 TP TN vco_ind"),
+    ("vco_blocks.sp", "X7 TP TN CP CN", "X7 TP TN CN CP"),
+    ("vco_blocks.sp", "XW1 VPK", "X8 TP TN CP CN VSS vco_feed\nXW1 VPK"),
+    ("vco_feed.sp", "K1 L2 L1 0.25", "K1 L2 L3 0.25"),
+    ("vco_feed.sp", "R1 AP COILP 0.3", "R1 AP COILP 0.3x"),
+    ("vco_feed.sp", "R1 AP COILP 0.3 tc1=2e-3", "R1 AP COILP 0.3 tc=2e-3"),
+    ("vco_feed.sp", "XW1 OUTP VSS cparasitic", "C1 OUTP VSS"),
+    ("vco_feed.sp", "R2 COILN AN", "R2 COILN AX"),
+    ("vco_feed.sp", ".ends vco_feed", ""),
+    ("vco_ind.sp", "L1 OUTP MID 0.75n", "L1 OUTP MID"),
+])
+def test_missing_or_garbled_tank_netlist_fails(tmp_path, file, old, new):
+    def edit(name, text):
+        if name != file:
+            return text
+        assert old in text
+        return text.replace(old, new)
+
+    root = _case(tmp_path, edit)
+    with pytest.raises(ValueError if "0.3x" in new else model_bench.BenchError):
+        model_bench.coil(root, 27)
+    if file == "vco_blocks.sp":
+        with pytest.raises(model_bench.BenchError):
+            model_bench.blocks_for_tank(root)
 
 
 def test_schedule_changes_the_code_at_every_point():
@@ -167,3 +297,12 @@ def test_schedule_changes_the_code_at_every_point():
         assert start > change + 60e-9
     with pytest.raises(model_bench.BenchError):
         model_bench.schedule(((3, 0.2), (3, 1.0)))
+
+
+def test_wake_points_run_alone():
+    assert model_bench.WAKE_POINTS[0] == model_bench.POINTS[0]
+    for point in model_bench.WAKE_POINTS[1:]:
+        changes, windows, stop = model_bench.schedule((point,))
+        assert changes == [(0.0, point[0], point[1])]
+        assert windows == [pytest.approx((250e-9, 270e-9))]
+        assert stop == pytest.approx(275e-9)

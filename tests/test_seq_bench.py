@@ -258,3 +258,10 @@ def test_a_failed_run_voids_the_case(tmp_path, monkeypatch, lines, status, messa
     fake_ngspice(tmp_path, monkeypatch, lines, status=status)
     with pytest.raises(seq_bench.BenchError, match=message):
         case_run(tmp_path)()
+
+
+def test_settle_time_from_the_last_release():
+    # a pulse at 120 ns cuts the first stretch while the envelope still ramps. the ramp reaches
+    # 90 % of 0.8 V at 140 ns, 10 ns after the last release at 130 ns
+    time, pd, _, _, env = traces(settle_at=150 * NS, extra_pd=(120 * NS, 130 * NS))
+    assert seq_bench.settle_time(time, pd, env, VDD) == pytest.approx(10.0, abs=0.1)

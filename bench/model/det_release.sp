@@ -1,4 +1,4 @@
-* model fit: detector released from power-down with the working swing at its inputs
+* model fit: detector, loaded by the error amplifier, released from power-down with the working swing at its inputs
 .include @HEADER@
 .include @NETLIST@
 
@@ -14,8 +14,10 @@ ribe ibe vdd 1g
 
 @INSTANCES@
 
-bp outp 0 v = @VCM@ + 0.25*@VPP@*sin(2*pi*@FREQ@*time)
-bn outn 0 v = @VCM@ - 0.25*@VPP@*sin(2*pi*@FREQ@*time)
+* the tank's common mode rises from VSS at release, as the tail starts
+vcmr cmr 0 pwl(0 0 @TREL@ 0 @TCM_END@ @VCM@)
+bp outp 0 v = v(cmr) + 0.25*@VPP@*sin(2*pi*@FREQ@*time)
+bn outn 0 v = v(cmr) - 0.25*@VPP@*sin(2*pi*@FREQ@*time)
 
 .control
 set num_threads=1

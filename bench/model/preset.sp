@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @COIL@
+.include @FEED@
 .include @BLOCKS@
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * model fit: admittance of the macro's tank nodes under a differential drive
 .include @HEADER@
 .include @NETLIST@
+.include @FEED@
 .include @BLOCKS@
 
 .param code0=0 code1=0 code2=0 vtune=0.6 vsg=0.6 vpp=0.8 vsup={vdd} fdrive=2.4g
@@ -32,6 +33,7 @@ xl1 outp 0 cap_cmim w=5.77u l=5.77u
 xl2 outn 0 cap_cmim w=5.77u l=5.77u
 ck1 outp 0 2f
 ck2 outn 0 2f
+@HOLD@
 
 .control
 set num_threads=1

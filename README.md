@@ -120,16 +120,17 @@ PD must be high while VDD rises, as from a register that resets to 1: the macro 
 
 | Block | Ports | Content |
 |---|---|---|
-| vco_pair | VT OUTP OUTN VSS | NMOS pair 80/0.3 um and PMOS pair 160/0.2 um, the PMOS in an n-well tied to VT |
+| vco_pair | VT OUTP OUTN VSS | NMOS pair 130/0.3 um and PMOS pair 160/0.2 um, the PMOS in an n-well tied to VT |
 | vco_varactor | OUTP OUTN VTUNE VREF VSS VDD PD PDB B0 B1 B2 | two 50 um² NMOS varactors, each coupled through 4 × 24 um cap_cmim (about 3.4 pF), biased from VREF through 4 Mohm of rhigh; a bypass (8 um PMOS switches and 2.5 kohm) ties the gates to VREF in power-down, until an RC delay reset by PD releases it, and after any code change (an edge detector on each of B0 to B2) |
 | vco_bank | OUTP OUTN B0 B1 B2 VREF VDD VSS | 1, 2 and 4 units of two 200 fF MIM capacitors and an NMOS switch, off-state plates biased from VREF, code buffers |
 | vco_tail | VDD VT VEA PD PDB | PMOS tail 100/0.5 um behind a PMOS power switch, gate filter of 1.5 kohm and 1.5 pF to VDD |
-| vco_core | VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB | pair, varactors, bank, tail, 1.19 pF of fixed MIM across the tank, 2 pF from the tail node VT to VSS, and VTUNE decoupling; the drawn core |
+| vco_core | VDD VSS OUTP OUTN VTUNE VREF B0 B1 B2 VEA PD PDB | pair, varactors, bank, tail, 1.03 pF of fixed MIM across the tank, 2 pF from the tail node VT to VSS, and VTUNE decoupling; the drawn core |
 | vco_ind | OUTP OUTN | 2.0 nH with 2.56 ohm in series (Q = 12 at 2.44 GHz), a lumped model since the kit has none |
+| vco_feed | OUTP OUTN COILP COILN VSS | the coil's two TopMetal2 feed lines, 100 um long and 10 um wide at a 40 um pitch: 65.2 pH a side with a coupling of 0.297 (a loop of 91.7 pH), 0.202 ohm a side at 2.44 GHz and 27 C, and 10 fF a side, from the floorplan's geometry (ctank.feed checks the values) |
 | vco_det | VDD VSS OUTP OUTN VREF IBD PD PDB VPK VRP | rectifying follower pair and replica at 8/3 of its density, tap divider on VREF |
 | vco_ea | VDD VSS INP INN VEA IBE PD PDB IPE | folded first stage with a weak-inversion PMOS pair, PMOS output stage, 2 pF Miller capacitor with an 8 kohm nulling resistor |
 | vco_bias | VDD VSS IREF PD PDB IBD IBE VEA IPE | reference diode and mirrors, PD inverter, start preset of VEA with its boost follower, preset current for the amplifier's N1 |
-| vco | VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF | the blocks above, 10 pF of supply decoupling, and the estimated wire loads between the blocks and to the off-core coil |
+| vco | VDD VSS OUTP OUTN VTUNE B0 B1 B2 PD IREF VREF | the blocks above, 10 pF of supply decoupling, and the estimated wire loads between the blocks |
 | vco_seq | PD CLK READY | SystemVerilog (rtl/vco_seq.sv): a clock gate of a latch and an AND, a two-flop synchroniser of PD's release, a count of N = 8 clocks and READY, every flop reset by PD |
 | vco_model | the ports of vco, then ENV | Verilog-A model (model/vco.va) of the tank, core, tail and amplitude loop, with the amplitude envelope on ENV, fitted at each corner by ctank.model_bench |
 
@@ -159,6 +160,7 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 | `make flow`, `make flow_report` | the sequencer through the kit's stock OpenROAD flow (flow/), and its slack, violations and area |
 | `make seq_cells_tt`, `make seq_cells_fast` | the synthesised sequencer as kit standard cells in ngspice: READY delay, clear and power-down current |
 | `make characterise` | power-down current and wake-up over process, supply and temperature, and the model's wake-up, outside CI; doc/characterisation.rst |
+| `make step_sweep`, `make step_tone` | the set-point step over bank code and VTUNE at the three corners, and the amplitude loop's crossover and phase margin from tones injected at VEA, outside CI; doc/step_sweep.rst |
 
 ## Files
 

@@ -145,7 +145,7 @@ The bank code may change while the macro runs. Each edge on B0 to B2 closes the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit ab92c97 (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst.
+Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit c99f29f (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst, which was made before the coil's feed lines, the wider NMOS pair and the trimmed fixed capacitor and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -160,16 +160,16 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - Source
    * - lowest frequency
      - code 7, VTUNE 0.2 V
-     - 2.130
-     - 2.201
-     - 2.275
+     - 2.127
+     - 2.191
+     - 2.252
      - GHz
      - extracted, CI (tuning)
    * - highest frequency
      - code 0, VTUNE 1.0 V
-     - 2.573
-     - 2.651
-     - 2.726
+     - 2.598
+     - 2.664
+     - 2.715
      - GHz
      - extracted, CI (tuning)
    * - gap in 2.36 to 2.52 GHz over codes and VTUNE
@@ -181,9 +181,9 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - extracted, CI (tuning)
    * - frequency pushing
      - 1.08 to 1.32 V, code 3, worst VTUNE
-     - 1.30
-     - 2.46
-     - 2.46
+     - 1.36
+     - 2.43
+     - 2.43
      - MHz/V
      - extracted, CI (pushing)
    * - frequency pushing at codes 0 and 7
@@ -192,7 +192,7 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      -
      - 3.4
      - MHz/V
-     - extracted, `make crossings` (doc/crossings.rst)
+     - extracted, `make crossings` (doc/crossings.rst), before the feed lines and the wider pair
    * - tuning gain at 1 MHz against its static value
      - worst of VTUNE 0.2, 0.6 and 1.0 V
      - 0.879
@@ -209,29 +209,29 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - schematic of vco_varactor, CI (tune_ac)
    * - differential amplitude
      - code 3, VTUNE 0.6 V, 25 mVpp ripple
-     - 0.795
-     - 0.797
-     - 0.802
+     - 0.792
+     - 0.798
+     - 0.801
      - Vpp
      - extracted, CI (osc)
    * - differential amplitude over codes and VTUNE
      -
-     - 0.777
+     - 0.780
      -
-     - 0.829
+     - 0.800
      - Vpp
      - extracted, CI (tuning)
    * - differential amplitude under mismatch
      - tt, 16 samples, mean ± 3 sigma
-     - 0.735
-     - 0.801
-     - 0.866
+     - 0.737
+     - 0.802
+     - 0.868
      - Vpp
      - extracted, CI (osc)
    * - supply current, running
      - tt
      -
-     - 0.93
+     - 0.97
      -
      - mA
      - extracted, CI (osc)
@@ -258,9 +258,9 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - extracted, Char.
    * - wake-up, PD release to amplitude within 10 %
      - code 3, 1 mV imbalance
-     - 44
-     - 95
-     - 110
+     - 79
+     - 96
+     - 111
      - ns
      - extracted, CI (wakeup)
    * - wake-up, PD release to amplitude within 10 %
@@ -271,10 +271,10 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - ns
      - extracted, Char.
    * - peak amplitude during wake-up
-     - code 3
-     - 0.88
-     - 1.13
-     - 1.33
+     - code 3, largest swing in any 1 ns
+     - 0.93
+     - 1.08
+     - 1.23
      - Vpp
      - extracted, CI (wakeup record)
    * - varactor bias bypass release after PD falls
@@ -286,9 +286,9 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - extracted, CI (wakeup)
    * - varactor gate mean against VREF after the release
      -
-     - 3.5
-     - 3.5
-     - 6.0
+     - 2.9
+     - 2.9
+     - 5.8
      - mV
      - extracted, CI (wakeup)
    * - READY after PD falls
@@ -300,9 +300,9 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - min and max by design (11 clock edges); typ extracted, CI (wakeup)
    * - READY after the amplitude has settled
      -
-     - 221
-     - 236
-     - 287
+     - 220
+     - 235
+     - 252
      - ns
      - extracted, CI (wakeup)
    * - READY after the bypass release
@@ -314,44 +314,44 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
      - extracted, CI (wakeup)
    * - error amplifier phase margin
      -
-     - 84.6
-     - 86.9
+     - 84.7
+     - 87.0
      - 87.8
      - deg
      - extracted, CI (eamp)
    * - overshoot after a 10 % VREF step
-     -
-     - 0.8
-     - 1.4
-     - 11.9
+     - code 7, VTUNE 1.0 V
+     - 0.10
+     - 0.18
+     - 8.2
      - %
      - extracted, CI (step)
    * - phase noise at 1 MHz, core and tank (estimate from .noise)
      -
-     - −120.5
-     - −118.4
-     - −117.4
+     - −119.7
+     - −117.7
+     - −116.8
      - dBc/Hz
      - extracted, CI (pnoise)
    * - phase noise at 1 MHz with the amplitude loop's term (estimate, open-loop bound)
      -
-     - −99.3
-     - −90.3
-     - −88.2
+     - −95.3
+     - −87.1
+     - −85.3
      - dBc/Hz
      - extracted, CI (pnoise)
    * - model against transistors, frequency, worst of 7 points
      -
-     - 0.18
-     - 0.19
-     - 0.23
+     - 0.21
+     - 0.22
+     - 0.24
      - %
      - model and extracted, CI (model)
-   * - model against transistors, wake-up time
-     -
-     - 5.8
-     - 11.0
-     - 11.0
+   * - model against transistors, wake-up time, worst of 3 points
+     - codes 0, 3 and 7 at VTUNE 0.2, 0.6 and 1.0 V
+     - 4.6
+     - 4.6
+     - 9.0
      - %
      - model and extracted, CI (model)
 
@@ -362,7 +362,7 @@ Tuning
 
    Frequency against bank code at both ends of VTUNE at the three corners, extracted core, from the records of the tuning bench in the CI run (`python3 -m ctank.datasheet_plots`). The grey band is 2.36 to 2.52 GHz.
 
-Each bank step moves the frequency by 37 to 63 MHz, less at the higher codes, and VTUNE covers 1.9 to 2.6 steps, so the codes overlap at every corner. The varactor gates are AC-coupled to the tank and biased from VREF through 4 Mohm. A VTUNE change is therefore seen in full at first, and the tuning gain then relaxes towards its static value with the bias's pole and zero (5 to 16 kHz over the corners). At 1 MHz the gain is at least 0.88 of its static value, so a PLL of a few hundred kilohertz bandwidth sees a nearly flat gain, with a pole-zero doublet below its crossover and a slow settling tail after a large VTUNE step.
+Each bank step moves the frequency by 38 to 68 MHz, less at the higher codes, and VTUNE covers 2.0 to 2.9 steps, so the codes overlap at every corner. The varactor gates are AC-coupled to the tank and biased from VREF through 4 Mohm. A VTUNE change is therefore seen in full at first, and the tuning gain then relaxes towards its static value with the bias's pole and zero (5 to 16 kHz over the corners). At 1 MHz the gain is at least 0.88 of its static value, so a PLL of a few hundred kilohertz bandwidth sees a nearly flat gain, with a pole-zero doublet below its crossover and a slow settling tail after a large VTUNE step.
 
 Supply pushing
 --------------
@@ -371,7 +371,7 @@ Supply pushing
 
    Frequency against supply at VTUNE 0.2, 0.6 and 1.0 V at the three corners, code 3, extracted core, from the records of the pushing bench in the CI run. Each curve is referred to its value at 1.20 V.
 
-Pushing is at most 2.5 MHz/V at code 3 and 3.4 MHz/V at codes 0 and 7, well within the specification's 25 MHz/V and its stretch goal of 10 MHz/V.
+Pushing is at most 2.4 MHz/V at code 3 in the CI run, and was at most 3.4 MHz/V at codes 0 and 7 in the crossings record, made before the feed lines and the wider pair, well within the specification's 25 MHz/V and its stretch goal of 10 MHz/V.
 
 Wake-up and READY
 -----------------
@@ -380,9 +380,9 @@ Wake-up and READY
 
    Differential amplitude and READY after PD release at the three corners, code 3, 1 mV imbalance, extracted core with vco_seq through d_cosim, from the records of the wakeup bench in the CI run.
 
-The amplitude overshoots during wake-up, to 1.33 Vpp at fast, because the detector's outputs sit near VREF in power-down and take about 40 ns to slew to their working level, while the error amplifier's input stage has no headroom and lets VEA drift towards more tail current. The overshoot has decayed by the end of the wake-up time given above, which counts it. A receiver that must not see it should wait for READY.
+The amplitude overshoots during wake-up, to about 1.23 Vpp at fast, because the detector's outputs sit near VREF in power-down and take about 40 ns to slew to their working level, while the error amplifier's input stage has no headroom and lets VEA drift towards more tail current. The overshoot has decayed by the end of the wake-up time given above, which counts it. A receiver that must not see it should wait for READY.
 
-READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 221 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 233 ns, and it rose too early only with a loop slowed until settling took about 300 ns or more. After the release, the varactor gates sit 3.5 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us). A bank-code change while running leaves a similar tail: in the tuning bench, which steps the code every 90 ns, the gates' mean lay at most 9.6 mV (slow), 5.2 mV (tt) and 7.8 mV (fast) off VREF in the last 20 ns before each step, about 2 MHz of frequency at most, relaxing in the same way.
+READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 220 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 275 ns, and it rose too early only with a loop slowed until settling took about 350 ns. After the release, the varactor gates sit 3 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us). A bank-code change while running leaves a similar tail: in the tuning bench, which steps the code every 90 ns, the gates' mean lay at most 6.6 mV (slow), 4.5 mV (tt) and 7.2 mV (fast) off VREF in the last 20 ns before each step, about 2 MHz of frequency at most, relaxing in the same way.
 
 The wake-up time does not depend on the initial imbalance between 10 uV and 10 mV, nor on how long PD was held, in the model's sweeps (doc/characterisation.rst). The characterisation gives the wake-up time and READY margin over process, supply and temperature at codes 0 and 7.
 
@@ -419,7 +419,7 @@ The figures of the routed block come from `make flow_report` in the CI run, whic
 Verilog-A model
 ---------------
 
-model/vco.va (module vco_model) has the ports of the macro and one more, ENV, which carries the differential amplitude envelope. It is fitted at each corner by the model bench from block runs of the same netlists that the sign-off simulates and compared with a transistor reference on the macro at seven points of the tuning plane. Its frequency reads 0.04 to 0.23 % low at every point, and its wake-up is 6 to 11 % shorter than the transistors'. The model has no varactor bias bypass. Its default parameters are the fit at tt.
+model/vco.va (module vco_model) has the ports of the macro and one more, ENV, which carries the differential amplitude envelope. It is fitted at each corner by the model bench from block runs of the same netlists that the sign-off simulates and compared with a transistor reference on the macro, in frequency at seven points of the tuning plane and in wake-up time from three points (code 0 at VTUNE 0.2 V, code 3 at 0.6 V, code 7 at 1.0 V). Its frequency reads 0.03 to 0.24 % low at every point, and its wake-up lies within 9.0 % of the transistors' (CI). It holds the varactor bias bypass at release, but does not close it on a bank-code change. Its default parameters are the fit at tt.
 
 Inductor and feed lines
 -----------------------
@@ -458,6 +458,6 @@ Layout
 
 .. figure:: vco_core_layout.png
 
-   The drawn core, 70,608 um², from `make layout_plot` at commit ab92c97.
+   The drawn core, 70,608 um², from `make layout_plot` at commit 6dd7143.
 
 The core holds the pair, the tail, the varactor network and the bank. The 2.0 nH inductor is outside it, and OUTP and OUTN leave on two TopMetal2 straps mirrored about the core's vertical centre line. The detector, error amplifier, bias and sequencer are not drawn in this macro.

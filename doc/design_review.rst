@@ -80,12 +80,12 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - C1
      - The varactor gates are biased through 4 Mohm, so their mean voltage settles in about 8 us. A run that steps VTUNE or starts from power-down judges a C–V curve shifted from the settled one, and a 1.6 us pushing run sees the gates drift by tens of millivolts.
      - high
-     - vco_varactor ties both gates to VREF through 4 um PMOS switches and 5 kohm in power-down and for about 180 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating, against the project's own 10 mV row: 16 mV at slow with the first bypass (1 um switches and 20 kohm, too slow to settle before release), at most 6.4 mV (fast) with the second, in the CI run of the README's results (schematic). A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
+     - vco_varactor ties both gates to VREF through 4 um PMOS switches and 5 kohm in power-down and for about 180 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating, against the project's own 10 mV row: 16 mV at slow with the first bypass (1 um switches and 20 kohm, too slow to settle before release), at most 6.4 mV (fast) with the second, in the first circuit's CI run (schematic), and at most 7.2 mV (fast) in the CI run of the README's results (extracted). A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
      - tuning (varactor_bias_settled) and pushing at every corner
    * - C2
      - A 0.3 uA preset needs about 10 us to pull a 5 pF tail gate from VDD to its working level, so PD released 2 us after the supply rises finds the tail off.
      - medium
-     - A PMOS follower in vco_bias pulls VEA down hard while it lies above the preset level and cuts itself off as it reaches it; its copy stack does not fit at slow, so the preset diode itself carries 0.5 uA (1/20 of IREF) to finish the charge within 2 us. The wakeup_rise bench also had to resolve its kick: it ran at 1 ns steps after release until a step pilot, an oscillator of its own not connected to the macro, held the step short. In the CI run of the README's results (schematic) the core then reaches its amplitude 135, 46 and 92 ns after a release 2 us past the supply rise at slow, tt and fast, and 57 to 98 ns after a 50 ns PD pulse. Power-down current at fast rose from 0.99 to 1.44 uA, against 2 uA.
+     - A PMOS follower in vco_bias pulls VEA down hard while it lies above the preset level and cuts itself off as it reaches it; its copy stack does not fit at slow, so the preset diode itself carries 0.5 uA (1/20 of IREF) to finish the charge within 2 us. The wakeup_rise bench also had to resolve its kick: it ran at 1 ns steps after release until a step pilot, an oscillator of its own not connected to the macro, held the step short. In the first circuit's CI run (schematic) the core then reached its amplitude 135, 46 and 92 ns after a release 2 us past the supply rise at slow, tt and fast, and 57 to 98 ns after a 50 ns PD pulse. Power-down current at fast rose from 0.99 to 1.44 uA, against 2 uA.
      - wakeup_rise and wakeup_pulse at every corner
    * - C3
      - With PD low while the supply rises, the sequencer's flip-flops power up in arbitrary states, and READY can be high before the tank oscillates.
@@ -105,7 +105,7 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - F3
      - The Leeson estimate left out the amplitude loop, whose detector, replica and amplifier noise moves the tail current and so the frequency.
      - medium
-     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. In the CI run of the README's results (extracted core) the term dominates: −88 to −99 dBc/Hz at 1 MHz against −117 to −121 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
+     - The pnoise bench adds the open-loop noise at VEA times the frequency's sensitivity to VEA, and stays labelled an estimate. In the CI run of the README's results (extracted core) the term dominates: −85 to −95 dBc/Hz at 1 MHz against −117 to −120 for the core and tank, so the stretch row is missed (see the note on the loop's phase noise). No circuit change is made for it yet.
      - pnoise at every corner
    * - F4
      - The sign-off took 257 CPU-min in a loaded clean-clone run, with tuning at 27 minutes a corner against a 15-minute limit for one run, before extraction.
@@ -141,7 +141,7 @@ The plan was read against the specification before any circuit was drawn. Each f
      - A model reference at VTUNE 0.2 and 1.0 V sits on the flat ends of the C–V curve. Where the tuning gain peaks, near VTUNE 0.45 V, a model whose step lies 40 mV off is 8 to 15 MHz out and still passes at every reference point.
      - medium
      - The model bench's transistor reference adds code 3 at VTUNE 0.45 V, and its fit's block runs use VTUNE 0.15, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.05 V, none of the reference points. The reference is one wake-up at each corner with the code and VTUNE stepped while running, re-biased by each code change.
-     - model (model_frequency, model_wakeup) at every corner: 0.18 to 0.23 % and 5.8 to 11.0 % in the CI run of the README's results
+     - model (model_frequency, model_wakeup) at every corner: 0.21 to 0.24 % and, as the worst of three wake-ups, 4.6 to 9.0 % in the CI run of the README's results
 
 .. list-table::
    :header-rows: 1

@@ -19,42 +19,45 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
 
 ## Results
 
-Every figure below comes from `signoff run` in the clean-clone CI run of commit ab92c97, which gave every row the same value as the earlier run of commit ec667cd (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit e0fa3e1, which has the same analog circuit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the same CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+Every figure below comes from `signoff run` in the clean-clone CI run of commit c99f29f (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the coil's feed lines are vco_feed, the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at the same commit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
 
 | Row | Limit | model slow | tt | fast | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lowest frequency | at most 2.36 | 2.133 | 2.205 | 2.278 | 2.133 | 2.202 | 2.273 | 2.130 | 2.201 | 2.275 | GHz |
-| highest frequency | at least 2.52 | 2.572 | 2.649 | 2.722 | 2.619 | 2.698 | 2.770 | 2.573 | 2.651 | 2.726 | GHz |
+| lowest frequency | at most 2.36 | 2.131 | 2.195 | 2.255 | 2.126 | 2.188 | 2.244 | 2.127 | 2.191 | 2.252 | GHz |
+| lowest frequency, 30 MHz below the band (project's own) | at most 2.33 | | | | | | | 2.127 | 2.191 | 2.252 | GHz |
+| highest frequency | at least 2.52 | 2.596 | 2.660 | 2.711 | 2.642 | 2.706 | 2.751 | 2.598 | 2.664 | 2.715 | GHz |
 | widest gap in 2.36 to 2.52 GHz | 0 | | | | 0 | 0 | 0 | 0 | 0 | 0 | MHz |
-| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | | | | 2.28 | 3.01 | 1.82 | 1.74 | 2.46 | 1.30 | MHz/V |
-| core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | | | | 2.627 | 2.693 | 2.757 | 2.582 | 2.653 | 2.721 | GHz |
-| smallest Vpp over bank codes and VTUNE | at least 0.68 | | | | 0.775 | 0.774 | 0.785 | 0.785 | 0.777 | 0.787 | V |
-| largest Vpp over bank codes and VTUNE | at most 0.92 | | | | 0.820 | 0.792 | 0.798 | 0.829 | 0.795 | 0.801 | V |
-| varactor gate mean against VREF, tuning (project's own) | at most 10 | | | | 10.69 | 5.15 | 7.39 | 9.60 | 5.21 | 7.78 | mV |
-| function, differential Vpp (osc) | 0.68 to 0.92 | | | | | | | 0.795 | 0.797 | 0.802 | V |
-| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | | | | 0.735 to 0.866 | | V |
-| supply current while running | at most 4 | | | | | | | | 0.93 | | mA |
+| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | | | | 2.37 | 2.78 | 2.26 | 1.36 | 2.43 | 1.67 | MHz/V |
+| core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | | | | 2.642 | 2.692 | 2.737 | 2.602 | 2.658 | 2.709 | GHz |
+| core alone, 30 MHz above the band (project's own) | at least 2.55 | | | | | | | 2.602 | 2.658 | 2.709 | GHz |
+| core alone, tail fully on against the least current that starts, code 7, VTUNE 0.2 V (project's own) | at least 2 | | | | | | | 2.48 | | | |
+| smallest Vpp over bank codes and VTUNE | at least 0.68 | | | | 0.776 | 0.778 | 0.787 | 0.783 | 0.780 | 0.788 | V |
+| largest Vpp over bank codes and VTUNE | at most 0.92 | | | | 0.795 | 0.795 | 0.798 | 0.800 | 0.796 | 0.799 | V |
+| varactor gate mean against VREF, tuning (project's own) | at most 10 | | | | 7.25 | 4.19 | 6.68 | 6.62 | 4.50 | 7.21 | mV |
+| function, differential Vpp (osc) | 0.68 to 0.92 | | | | | | | 0.792 | 0.798 | 0.801 | V |
+| Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | | | | 0.737 to 0.868 | | V |
+| supply current while running | at most 4 | | | | | | | | 0.97 | | mA |
 | power-down current, sequencer included | at most 2 | | | | | | | | | 1.79 | uA |
-| error amplifier phase margin | at least 50 | | | | | | | 87.8 | 86.9 | 84.6 | deg |
-| overshoot after a 10 % set-point step | at most 15 | | | | | | | 11.9 | 1.4 | 0.8 | % |
-| wake-up, PD release to amplitude within 10 % | at most 250 | | | | | | | 44 | 95 | 110 | ns |
-| READY after the amplitude has settled | at least 0 | | | | | | | 287 | 236 | 221 | ns |
+| error amplifier phase margin | at least 50 | | | | | | | 87.8 | 87.0 | 84.7 | deg |
+| overshoot after a 10 % set-point step, code 7, VTUNE 1.0 V | at most 15 | | | | | | | 8.2 | 0.18 | 0.10 | % |
+| wake-up, PD release to amplitude within 10 % | at most 250 | | | | | | | 79 | 96 | 111 | ns |
+| READY after the amplitude has settled | at least 0 | | | | | | | 252 | 235 | 220 | ns |
 | READY after the varactor bypass release (project's own) | at least 0 | | | | | | | 92 | 134 | 172 | ns |
-| wake-up 2 us after the supply rises (project's own) | at most 250 | | | | | | | 151 | 52 | 90 | ns |
-| wake-up after a 50 ns PD pulse (project's own) | at most 250 | | | | | | | 60 | 81 | 92 | ns |
-| varactor gate mean after a 50 ns PD pulse (project's own) | at most 10 | | | | | | | 3.52 | 3.47 | 5.61 | mV |
+| wake-up 2 us after the supply rises (project's own) | at most 250 | | | | | | | 92 | 55 | 86 | ns |
+| wake-up after a 50 ns PD pulse (project's own) | at most 250 | | | | | | | 59 | 49 | 45 | ns |
+| varactor gate mean after a 50 ns PD pulse (project's own) | at most 10 | | | | | | | 3.14 | 2.93 | 4.73 | mV |
 | tuning gain at 1 MHz against static, worst VTUNE (project's own) | at least 0.85 | | | | 0.879 | 0.893 | 0.894 | | | | |
-| model against transistors, frequency, worst of 7 points | at most 0.5 | 0.18 | 0.19 | 0.23 | | | | | | | % |
-| model against transistors, wake-up time | at most 20 | 5.8 | 11.0 | 8.1 | | | | | | | % |
+| model against transistors, frequency, worst of 7 points | at most 0.5 | 0.21 | 0.22 | 0.24 | | | | | | | % |
+| model against transistors, wake-up time, worst of 3 points | at most 20 | 9.0 | 4.6 | 6.0 | | | | | | | % |
 | sequencer's self-checking bench, failed checks | 0 | | 0 | | | | | | | | |
 | sequencer's reset test, unknown outputs | 0 | | 0 | | | | | | | | |
-| phase noise at 1 MHz, estimate with the amplitude loop (stretch) | at most −118 | | | | | | | −99.3 | −90.3 | −88.2 | dBc/Hz |
+| phase noise at 1 MHz, estimate with the amplitude loop (stretch) | at most −118 | | | | | | | −95.3 | −87.1 | −85.3 | dBc/Hz |
 
-The model's rows compare it with a transistor reference of its own (ctank.model_bench), which is the macro on the extracted core, and the model's band edges are the project's own rows (model_band_low and model_band_high), which a planted fault in a wire load moves out of the band. The tuning gain at loop rates is an .ac of vco_varactor alone from its schematic, as the design review asks, so it has a schematic column only. The schematic tuning bench gave 10.69 mV of varactor gate offset at slow, over the project's own 10 mV row, where the extracted core, which the sign-off judges, gives 9.60 mV. At slow the bypass releases 239 ns after PD on the extracted core, 4 ns into the first window of the tuning bench, so the first point of each run is measured while the release settles; the worst offset lies within 0.4 mV of its row there.
+The model's rows compare it with a transistor reference of its own (ctank.model_bench), which is the macro on the extracted core, and the model's band edges are the project's own rows (model_band_low and model_band_high), which a planted fault in the feed lines' wire loads moves out of the band. The tuning gain at loop rates is an .ac of vco_varactor alone from its schematic, as the design review asks, so it has a schematic column only. The start-up margin is the core_start bench of signoff/core.toml, on the extracted core with its coil and feed lines: with the tail fully on it draws 0.918 mA at slow, and the least current at which a 1 mV kick still grows is 0.371 mA. In the osc bench at slow the whole macro draws 0.907 mA from VDD. The set-point step runs at code 7 and VTUNE 1.0 V, the worst point of the step sweep in doc/step_sweep.rst.
 
 ![osc bench at tt: frequency, differential swing and supply current against time](doc/osc_tt.png)
 
-doc/osc_tt.png is written by `make osc` from the osc bench at tt on the extracted core, and was made at commit f6d5cb6, whose circuit, layout and osc bench are unchanged since: PD is released at 20 ns, the swing overshoots while the amplitude loop takes over from the start preset, it settles at 0.80 V, and the bypass release near 217 ns adds a small step. The bench runs at 10 ps steps, so its frequency reads about 0.2 % low.
+doc/osc_tt.png is written by `make osc` from the osc bench at tt on the extracted core, and was made on the circuit and layout of commit c99f29f: PD is released at 20 ns, the swing overshoots to about 1.08 V while the amplitude loop takes over from the start preset, and it settles at 0.80 V by about 130 ns. The bench runs at 10 ps steps, so its frequency reads about 0.2 % low.
 
 Printed figures of the same run, which no row judges:
 
@@ -62,19 +65,20 @@ Printed figures of the same run, which no row judges:
 |---|---|---|---|---|
 | READY after PD release (wakeup) | 331.0 | 331.0 | 331.0 | ns |
 | varactor bypass release after PD (wakeup) | 239 | 197 | 159 | ns |
-| varactor gate mean after the release (wakeup) | 3.73 | 3.48 | 6.03 | mV |
+| varactor gate mean after the release (wakeup) | 3.29 | 2.93 | 5.75 | mV |
 | current into IREF in power-down (pd) | | | 9.97 | uA |
 | pole and zero of the varactor bias (tune_ac, schematic of vco_varactor) | 5.2, 6.0 | 8.5, 9.5 | 14.3, 16.0 | kHz |
-| Leeson estimate of the core and tank alone at 1 MHz (pnoise) | −120.5 | −118.4 | −117.4 | dBc/Hz |
-| the amplitude loop's term at 1 MHz, open-loop bound (pnoise) | −99.3 | −90.3 | −88.2 | dBc/Hz |
-| wake-up of the model bench's reference, code 0, VTUNE 0.2 V, no ripple: transistors, model | 84.5, 79.6 | 96.4, 85.8 | 111.2, 102.2 | ns |
-| amplitude settling in the sequencer's bench around the model, 10 cases | | 38.6 to 232.6 | | ns |
+| Leeson estimate of the core and tank alone at 1 MHz (pnoise) | −119.7 | −117.7 | −116.8 | dBc/Hz |
+| the amplitude loop's term at 1 MHz, open-loop bound (pnoise) | −95.3 | −87.1 | −85.4 | dBc/Hz |
+| wake-up of the model bench's reference, no ripple, code 0 at VTUNE 0.2 V, code 3 at 0.6 V, code 7 at 1.0 V: transistors | 86.9, 76.4, 84.2 | 98.1, 94.4, 85.4 | 112.4, 110.0, 104.5 | ns |
+| the same wake-ups, model | 94.5, 83.3, 78.3 | 95.5, 90.8, 81.4 | 109.0, 104.1, 98.2 | ns |
+| amplitude settling in the sequencer's bench around the model, 10 cases | | 43.9 to 274.5 | | ns |
 
-A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 19 us at tt (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst, and the power-down current and wake-up over process, supply and temperature in doc/characterisation.rst. The [datasheet](doc/datasheet.rst) collects the figures as a reference manual.
+A gate offset of 5 mV after the release leaves the frequency about 1 MHz from its final value, and the offset relaxes with the bias time constant of about 19 us at tt (the pole of the tune_ac bench). The phase-noise stretch row is missed by 30 dB at fast: the noise of the amplitude loop at VEA, taken open-loop as an upper bound, moves the tail current and with it the frequency, as the note on the loop's phase noise explains. Pushing at codes 0 and 7 and every block at the crossings of the corners are in doc/crossings.rst, the amplitude under mismatch at slow and fast in doc/mismatch.rst, and the power-down current and wake-up over process, supply and temperature in doc/characterisation.rst. Those three records were made before the coil's feed lines, the wider NMOS pair and the trimmed fixed capacitor, and were not run again. The [datasheet](doc/datasheet.rst) collects the figures as a reference manual.
 
 ## Wake-up sequencer
 
-vco_seq gates CLK with a latch and an AND while PD is high, synchronises PD's release in two flip-flops, counts N = 8 clock cycles and then raises READY, so READY rises on the eleventh rising CLK edge after PD falls. At 32 MHz that is 312 to 344 ns after the release, depending on the clock's phase, and 331.0 ns in the wakeup bench at every corner. N covers the latest varactor bypass release (239 ns at slow, on the extracted core), which comes later than the slowest amplitude settling (110 ns at fast). READY falls with PD at once.
+vco_seq gates CLK with a latch and an AND while PD is high, synchronises PD's release in two flip-flops, counts N = 8 clock cycles and then raises READY, so READY rises on the eleventh rising CLK edge after PD falls. At 32 MHz that is 312 to 344 ns after the release, depending on the clock's phase, and 331.0 ns in the wakeup bench at every corner. N covers the latest varactor bypass release (239 ns at slow, on the extracted core), which comes later than the slowest amplitude settling (111 ns at fast). READY falls with PD at once.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -84,19 +88,19 @@ vco_seq gates CLK with a latch and an AND while PD is high, synchronises PD's re
 | routing DRC and antenna violations | 0 | same |
 | power-down current of the routed netlist as kit cells, ff, 1.32 V, 85 C, CLK running | 0.32 uA | `ngspice` on the routed netlist, a one-off check |
 
-The sequencer's own bench (ctank.seq_bench) runs vco_seq in Icarus through d_cosim beside the Verilog-A model in ngspice, over ten seeded cases whose loop speed spreads the amplitude settling from 39 to 233 ns, wider than the corners' 44 to 110 ns. It releases PD at random clock phases and within 0.3 ns of a clock edge, sends PD pulses shorter than a clock cycle while READY is high and while the count runs, and stops CLK for 100 to 300 ns during the count. No check failed. Five further cases with a loop 3.3 times slower than typical, which settles in up to 321 ns, are run and listed but not judged: in two of them READY rose before the amplitude had settled, so N covers amplitude settling up to about 300 ns after release and no more. The reset test in Icarus starts every register and the clock-gate latch of vco_seq in seeded random states (0, 1 or unknown) for eight seeds, with PD high as the power-up rule requires, and found no unknown or wrong output.
+The sequencer's own bench (ctank.seq_bench) runs vco_seq in Icarus through d_cosim beside the Verilog-A model in ngspice, over ten seeded cases whose loop speed spreads the amplitude settling from 44 to 275 ns, wider than the corners' 79 to 111 ns. It releases PD at random clock phases and within 0.3 ns of a clock edge, sends PD pulses shorter than a clock cycle while READY is high and while the count runs, and stops CLK for 100 to 300 ns during the count. No check failed. Five further cases with a loop 3.3 times slower than typical, which settle in 346 to 381 ns, are run and listed but not judged: in four of them READY rose before the amplitude had settled (five misses in all), and the fifth passed only because its clock stop held READY back. N covers amplitude settling up to about 300 ns after release and no more. The bench links the compiled sequencer into its run folder under a lower-case name, because ngspice lowers the case of the d_cosim line, and a line of output that tells of a file not opened voids the case (the note on the sequencer's bench in a folder with capitals). The reset test in Icarus starts every register and the clock-gate latch of vco_seq in seeded random states (0, 1 or unknown) for eight seeds, with PD high as the power-up rule requires, and found no unknown or wrong output.
 
 ## Model
 
-model/vco.va is an event-free Verilog-A model of the macro (module vco_model, with the ports of vco and the amplitude envelope on ENV). It holds the differential tank with its capacitance against bank code, VTUNE, supply and tail current, the coil with its series loss, the tank loss, a negative conductance limited by the tail current, the tail's current against its gate voltage, and the amplitude loop as continuous states: detector with its pole, error amplifier with two poles and slew, tail filter and start preset, with PD. Its default parameters are the fit at tt. `python3 -m ctank.model_bench` (the model bench) fits it at each corner from block runs of the same netlists that the sign-off simulates (a sine drive of the tank at the regulated swing over code, VTUNE and supply, the tail and core against VEA, the detector and error amplifier and their release from power-down), runs the fitted model, and compares it with a transistor reference on the macro: codes 0, 3 and 7 at VTUNE 0.2 and 1.0 V and code 3 at VTUNE 0.45 V, none of which the fit's block runs used, in one wake-up with code and VTUNE stepped while running. The model reads 0.04 to 0.23 % low in frequency at every point, and its wake-up lies 6 to 11 % short of the transistors'. It has no varactor bypass, so it misses the small amplitude step at the release.
+model/vco.va is an event-free Verilog-A model of the macro (module vco_model, with the ports of vco and the amplitude envelope on ENV). It holds the differential tank with its capacitance against bank code, VTUNE, supply and tail current, the coil with its feed lines and their series loss, the tank loss, a negative conductance limited by the tail current, the tail's current against its gate voltage, the varactor bias bypass with the gates' kick from the tank's common mode at release, and the amplitude loop as continuous states: detector with its pole and its common mode's lift and delay at release, error amplifier with two poles and slew, tail filter and start preset, with PD. Its default parameters are the fit at tt. `python3 -m ctank.model_bench` (the model bench) fits it at each corner from block runs of the same netlists that the sign-off simulates (a sine drive of the tank at the regulated swing over code, VTUNE and supply, with the bypass open and closed, the tail and core against VEA, the core's release from power-down, the detector and error amplifier and their release), runs the fitted model, and compares it with a transistor reference on the macro. The frequency is compared at codes 0, 3 and 7 at VTUNE 0.2 and 1.0 V and code 3 at VTUNE 0.45 V, none of which the fit's block runs used, in one wake-up with code and VTUNE stepped while running. The wake-up time is compared as the worst of three wake-ups, code 0 at VTUNE 0.2 V, code 3 at 0.6 V and code 7 at 1.0 V. The transistor reference runs beside the fit in a second ngspice process. The note on the model's wake-up across the band tells what the model lacked when it was judged at one point only.
 
 ## Layout
 
 ![layout of vco_core](doc/vco_core_layout.png)
 
-doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds, and was made at commit ab92c97. The core measures 70,608 um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
+doc/vco_core_layout.png is written by `make layout_plot` (ctank/layout_plot.py, with the kit's layer colours) from build/layout/vco_core.gds, and was made at commit 6dd7143. The core measures 70,608 um² (the area figure of `signoff run signoff/core.toml`). From the bottom: the bank with its fixed tank capacitor, the pair and tail with the tail-node and tail-gate capacitors, and the varactor network with its coupling capacitors, megohm bias strings, bypass, release delay and code-change detectors. The tank nets run on two TopMetal2 straps mirrored about the vertical centre line, and the port buses on Metal4 to the left.
 
-layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The pair's drain wiring is symmetric under a half turn about the centre rather than mirrored, and the extraction gives OUTP 141.2 fF and OUTN 145.1 fF of wiring capacitance, a difference of about 0.2 % of the tank capacitance on each side. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
+layout/vco_core.tcl places three parts, each drawn by a procedure in a file beside it (layout/part_bank.tcl, part_pair_tail.tcl and part_varactor.tcl), and routes the ports. Both pairs are interdigitated in two-finger units with a dummy at each end, inside substrate or n-well tie rings. The pair's drain wiring is symmetric under a half turn about the centre rather than mirrored, and the extraction gives OUTP 155.3 fF and OUTN 159.0 fF of wiring capacitance, a difference of about 0.2 % of the tank capacitance on each side. The kit's KLayout deck finds no DRC error, netgen matches the layout to ip/vco_core.sp, and the project's own script (ctank/kit_rules.py) counts no LU.b or wide-line spacing violation. No GDS is committed; `make layout` writes it.
 
 The sign-off simulates Magic's extraction of the core after `python3 -m ctank.simplify`, which merges parallel transistor fingers, joins resistor segments and lumps wire couplings under 1 fF to ground. The note on the cost of the extracted core gives the reasons and the effect on frequency (−0.05 %).
 
@@ -172,32 +176,33 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 | flow/ | configuration, constraints and report script of the stock OpenROAD flow for vco_seq |
 | model/ | Verilog-A model of the macro |
 | bench/ | ngspice testbenches, and the configurations of the runs outside CI |
-| ctank/ | sizing tool (ACM fit and sizing), waveform measurements, Leeson estimate, kit-rule counts, netlist simplification, the model's fit and bench, the sequencer's bench and netlist converter, characterisation and plots |
+| ctank/ | sizing tool (ACM fit and sizing), waveform measurements, Leeson estimate, kit-rule counts, netlist simplification, the feed lines' inductance and loss, concurrent runs of a bench's wake-ups, the loop's gain from injected tones, the model's fit and bench, the sequencer's bench and netlist converter, characterisation and plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, characterisation, sizing table, design review, transient settings, mismatch and crossings records, notes on design failures, plots |
 | tests/ | pytest; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 
 ## CPU time
 
-The whole of `.ci/run` in a clean clone of commit ab92c97, with an empty HOME and CI=true, took 10,686 CPU-s of user time (178.1 CPU-min) and 117 s of system time under /usr/bin/time, and 27.6 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 9 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores, so a run's wall time stands close to its CPU time; the runs of signoff/vco.toml add up to 10,296 s. The longest runs, pushing at fast and tuning, took 14.7 and 14.5 minutes, close to the 15-minute limit for one run. The same work at commit ec667cd took 166.5 CPU-min, with tuning at slow the longest run at 13.6 minutes, so the run times vary by about 7 % between runs on this machine.
+The whole of `.ci/run` in a clean clone of commit c99f29f, in a folder named Clean-Clone, with an empty HOME and CI=true, took 11,005 CPU-s of user time (183.4 CPU-min) and 98 s of system time under /usr/bin/time, and 28.5 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 12 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores. The tuning, pushing and model benches start two or three ngspice runs of their own at once, so the machine carried up to about 13 runs on its 8 cores, and every run took longer than on an idle machine. For those benches the table gives the bench's wall time and, after it, the sum of its ngspice runs' wall times. The longest single run was the tuning bench at slow, 11.2 minutes (its two wake-ups took 674 and 653 s side by side).
 
 | Bench | Simulated, step | slow | tt | fast |
 |---|---|---|---|---|
-| osc | 300 ns, 10 ps | 77 s | 82 s | 84 s |
-| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 89 s at most, 1,314 s in all | |
-| tuning | 2 × 891 ns, 5 ps | 868 s | 868 s | 868 s |
-| pushing | 3 × 591 ns, 5 ps | 867 s | 867 s | 884 s |
-| step | 700 ns, 10 ps | 199 s | 195 s | 200 s |
-| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 176 s | 239 s | 209 s |
-| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 110 s | 115 s | 129 s |
-| wakeup_pulse | 600 ns, 10 ps | 177 s | 180 s | 202 s |
-| model: block runs, fit, model runs and transistor reference | 895 ns reference, 10 ps | 355 s | 369 s | 363 s |
-| model_fit: the tank's block runs and the fit alone | | 67 s | 68 s | 64 s |
-| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 5 s | 4 s | 4 s |
-| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 50 s |
-| seq: reset test and 15 cases around the model | | | 35 s | |
-| flow report (the flow itself is built before sign-off, in about 45 s) | | | 1 s | |
-| core (signoff/core.toml) | 120 ns, 5 ps | | 43 s for the three corners' spec check | |
-| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 127 s and 5 s |
+| osc | 300 ns, 10 ps | 117 s | 108 s | 117 s |
+| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 138 s at most, 1,823 s in all | |
+| tuning, two wake-ups at once | 2 × 891 ns, 5 ps | 676 s (1,327 s) | 664 s (1,303 s) | 653 s (1,283 s) |
+| pushing, three wake-ups at once | 3 × 591 ns, 5 ps | 544 s (1,552 s) | 519 s (1,507 s) | 557 s (1,573 s) |
+| step, code 7, VTUNE 1.0 V | 700 ns, 10 ps | 323 s | 328 s | 289 s |
+| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 244 s | 305 s | 292 s |
+| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 146 s | 171 s | 164 s |
+| wakeup_pulse | 600 ns, 10 ps | 209 s | 237 s | 219 s |
+| model: block runs, fit and model runs beside the transistor reference | 895 ns and 2 × 275 ns reference, 10 ps | 462 s (716 s) | 468 s (732 s) | 450 s (709 s) |
+| model_fit: the tank's block runs and the fit alone | | 75 s | 79 s | 64 s |
+| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 9 s | 7 s | 6 s |
+| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 88 s |
+| seq: reset test and 15 cases around the model | | | 60 s | |
+| flow report (the flow itself is built before sign-off, in about 45 s) | | | 2 s | |
+| core (signoff/core.toml) | 120 ns, 5 ps | 33 s | 34 s | 33 s |
+| core_start (signoff/core.toml), seven bisection steps | 7 × 80 ns, 5 ps | 116 s | | |
+| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 128 s and 5 s |
 
-A running whole-macro transient on the extracted core costs about 0.44 to 0.49 CPU-s per simulated ns at 5 ps and 0.25 to 0.28 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 11 s. On a 2-core machine the same work would take about 90 minutes of wall time.
+A running whole-macro transient on the extracted core costs about 0.44 to 0.49 CPU-s per simulated ns at 5 ps and 0.25 to 0.28 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 10 s. On a 2-core machine the same work would take about 95 minutes of wall time. There a tuning wake-up, about 415 CPU-s, shares two cores with the bench's other wake-up and one other run and takes about 10 minutes, against signoff's 30-minute limit for one run.

@@ -29,3 +29,5 @@ tuning.vpp_max_v                   0.800         0.799         V
 tuning.vgate_offset_mv             6.62          7.21          mV
 pushing.push_mhz_per_v             1.36          1.67          MHz/V
 =================================  ============  ============  ======
+
+Both decks later moved from 5 to 6 ps steps to keep the whole sign-off within its CPU budget, as the record of the transient settings describes.

@@ -215,5 +215,5 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - T5
      - The additions cost about 85 CPU-min against the sign-off's budget.
      - medium
-     - Tuning and pushing run their wake-ups as separate runs at once, at 6 ps steps in place of 5 ps, so no run is near the time limit. The model's transistor reference runs beside its fit. The README's CPU table is from a clean-clone CI run.
+     - Tuning and pushing run their wake-ups as separate runs at once, at 7 ps steps in place of 5 ps, so no run is near the time limit. The model's transistor reference runs beside its fit. The README's CPU table is from a clean-clone CI run.
      - README CPU table from a clean-clone CI run

@@ -30,4 +30,4 @@ tuning.vgate_offset_mv             6.62          7.21          mV
 pushing.push_mhz_per_v             1.36          1.67          MHz/V
 =================================  ============  ============  ======
 
-Both decks later moved from 5 to 6 ps steps to keep the whole sign-off within its CPU budget, as the record of the transient settings describes.
+Both decks later moved from 5 to 7 ps steps to keep the whole sign-off within its CPU budget, as the record of the transient settings describes.

@@ -145,7 +145,7 @@ The bank code may change while the macro runs. Each edge on B0 to B2 closes the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit c99f29f (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst, which was made before the coil's feed lines, the wider NMOS pair and the trimmed fixed capacitor and was not run again.
+Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier and bias from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit 77b9492 (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst, which was made before the coil's feed lines, the wider NMOS pair and the trimmed fixed capacitor and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,15 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
    * - lowest frequency
      - code 7, VTUNE 0.2 V
      - 2.127
-     - 2.191
-     - 2.252
+     - 2.190
+     - 2.251
      - GHz
      - extracted, CI (tuning)
    * - highest frequency
      - code 0, VTUNE 1.0 V
-     - 2.598
-     - 2.664
-     - 2.715
+     - 2.597
+     - 2.663
+     - 2.714
      - GHz
      - extracted, CI (tuning)
    * - gap in 2.36 to 2.52 GHz over codes and VTUNE
@@ -182,8 +182,8 @@ Min and max are the extremes over the three corners, and typ is tt, unless the c
    * - frequency pushing
      - 1.08 to 1.32 V, code 3, worst VTUNE
      - 1.36
-     - 2.43
-     - 2.43
+     - 2.42
+     - 2.42
      - MHz/V
      - extracted, CI (pushing)
    * - frequency pushing at codes 0 and 7
@@ -382,7 +382,7 @@ Wake-up and READY
 
 The amplitude overshoots during wake-up, to about 1.23 Vpp at fast, because the detector's outputs sit near VREF in power-down and take about 40 ns to slew to their working level, while the error amplifier's input stage has no headroom and lets VEA drift towards more tail current. The overshoot has decayed by the end of the wake-up time given above, which counts it. A receiver that must not see it should wait for READY.
 
-READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 220 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 275 ns, and it rose too early only with a loop slowed until settling took about 350 ns. After the release, the varactor gates sit 3 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us). A bank-code change while running leaves a similar tail: in the tuning bench, which steps the code every 90 ns, the gates' mean lay at most 6.6 mV (slow), 4.5 mV (tt) and 7.2 mV (fast) off VREF in the last 20 ns before each step, about 2 MHz of frequency at most, relaxing in the same way.
+READY rises 331 ns after PD release in every run of the CI and the characterisation, because the sequencer counts clock edges. The count covers the latest varactor bypass release by at least 92 ns and the amplitude settling by at least 220 ns. In the sequencer's own bench around the model, READY never rose before the amplitude had settled for settling times up to 275 ns, and it rose too early only with a loop slowed until settling took about 350 ns. After the release, the varactor gates sit 3 to 6 mV off VREF, which leaves the frequency up to about 1 MHz from its final value, relaxing with the bias time constant (11 to 31 us). A bank-code change while running leaves a similar tail: in the tuning bench, which steps the code every 90 ns, the gates' mean lay at most 6.7 mV (slow), 4.5 mV (tt) and 7.2 mV (fast) off VREF in the last 20 ns before each step, about 2 MHz of frequency at most, relaxing in the same way.
 
 The wake-up time does not depend on the initial imbalance between 10 uV and 10 mV, nor on how long PD was held, in the model's sweeps (doc/characterisation.rst). The characterisation gives the wake-up time and READY margin over process, supply and temperature at codes 0 and 7.
 

@@ -22,4 +22,4 @@ gear, 10 ps                 2.4198 GHz     −0.661 %    0.79419 V  120 s
 
 The fastest setting within 0.05 % in frequency and 0.5 % in amplitude of the reference is the trapezoidal method at 5 ps. For the amplitude alone, every trapezoidal setting up to 10 ps stays within 0.01 % of the reference, so the benches whose rows judge no frequency run at 10 ps, which halves their cost. It costs the same as the former gear setting and removes its 0.19 % low reading, which counted against every band edge. KLU in place of the sparse solver was tried once with trap at 5 ps and saved about 1 % (183 s). No setting was found that halves the cost of a frequency measurement at this accuracy, so the CPU budget was met mostly by shortening the runs: one wake-up for each end of VTUNE in the tuning bench with the bank code stepped while running, shorter pushing, osc, step and wake-up runs, and the extracted netlist simplified as the note on its cost describes.
 
-The tuning and pushing benches later moved from 5 to 7 ps. With the coil's feed lines, the model's three wake-ups and the start-up bench added, two clean-clone CI runs of the same circuit at 5 ps (commits c99f29f and 9d03365, docs only between them) took 183.4 and 194.7 CPU-min against the sign-off's budget of 190, and the longest run, a tuning wake-up at fast, took 11.9 minutes in the second against the limit of 12. A third run with both benches at 6 ps (commit f6ffd34) took 190.4 CPU-min, its longest run 10.3 minutes, because the other benches ran about 8 % slower than in the first, which is the spread seen between runs on this machine. At 7 ps the table above gives −0.090 % in frequency, 0.045 % (about 1.1 MHz) more than at 5 ps, and 29 % less CPU time. The tuning rows keep at least 30 MHz of margin at every corner, and pushing is a difference of frequencies read at the same step, so the added error is small against both. The tuning bench at slow read the same band edges within 0.7 MHz at 6 ps as at 5 ps (`signoff sim signoff/vco.toml tuning --corner slow`).
+The tuning and pushing benches later moved from 5 to 7 ps. With the coil's feed lines, the model's three wake-ups and the start-up bench added, two clean-clone CI runs of the same circuit at 5 ps (commits c99f29f and 9d03365, docs only between them) took 183.4 and 194.7 CPU-min against the sign-off's budget of 190, and the longest run, a tuning wake-up at fast, took 11.9 minutes in the second against the limit of 12. A third run with both benches at 6 ps (commit f6ffd34) took 190.4 CPU-min, its longest run 10.3 minutes, because the other benches ran about 8 % slower than in the first, which is the spread seen between runs on this machine. At 7 ps the table above gives −0.090 % in frequency, 0.045 % (about 1.1 MHz) more than at 5 ps, and 29 % less CPU time. The tuning rows keep at least 30 MHz of margin at every corner, and pushing is a difference of frequencies read at the same step, so the added error is small against both. The tuning bench at slow read the same band edges within 0.7 MHz at 6 ps as at 5 ps (`signoff sim signoff/vco.toml tuning --corner slow`). The clean-clone CI run at 7 ps (commit 77b9492) took 174.4 CPU-min, its longest run 8.2 minutes, and read every band edge within 1.5 MHz of the run at 5 ps.

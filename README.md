@@ -19,21 +19,21 @@ The core (pair, tail, varactor network and bank) is drawn in Magic on the kit's 
 
 ## Results
 
-Every figure below comes from `signoff run` in the clean-clone CI run of commit c99f29f (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the coil's feed lines are vco_feed, the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at the same commit. The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
+Every figure below comes from `signoff run` in the clean-clone CI run of commit 77b9492 (SIGNOFF PASS for signoff/core.toml and for signoff/vco.toml), unless its row says otherwise. In that run the core is its extracted layout (Magic's extraction with wiring capacitance, simplified as described under Layout), the coil's feed lines are vco_feed, the detector, error amplifier and bias are their schematics, and the sequencer is its RTL in Icarus through d_cosim, or its routed netlist as kit standard cells in the pd bench. The schematic columns come from `signoff sim signoff/vco.toml BENCH --corner C --schematic` and `signoff sim signoff/core.toml core --corner C --schematic` at commit c99f29f, which has the same circuit, with the tuning and pushing benches still at 5 ps steps (7 ps since, as the record of the transient settings explains). The model columns are the Verilog-A model fitted at each corner by the model_fit bench of the CI run. Corners: slow is ss with wcs passives at −40 C and 1.08 V, tt is 27 C and 1.20 V, fast is ff with bcs passives at 85 C and 1.32 V. The supply carries 25 mVpp of 100 MHz ripple where the specification asks for it.
 
 | Row | Limit | model slow | tt | fast | schematic slow | tt | fast | extracted slow | tt | fast | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lowest frequency | at most 2.36 | 2.131 | 2.195 | 2.255 | 2.126 | 2.188 | 2.244 | 2.127 | 2.191 | 2.252 | GHz |
-| lowest frequency, 30 MHz below the band (project's own) | at most 2.33 | | | | | | | 2.127 | 2.191 | 2.252 | GHz |
-| highest frequency | at least 2.52 | 2.596 | 2.660 | 2.711 | 2.642 | 2.706 | 2.751 | 2.598 | 2.664 | 2.715 | GHz |
+| lowest frequency | at most 2.36 | 2.131 | 2.195 | 2.255 | 2.126 | 2.188 | 2.244 | 2.127 | 2.190 | 2.251 | GHz |
+| lowest frequency, 30 MHz below the band (project's own) | at most 2.33 | | | | | | | 2.127 | 2.190 | 2.251 | GHz |
+| highest frequency | at least 2.52 | 2.596 | 2.660 | 2.711 | 2.642 | 2.706 | 2.751 | 2.597 | 2.663 | 2.714 | GHz |
 | widest gap in 2.36 to 2.52 GHz | 0 | | | | 0 | 0 | 0 | 0 | 0 | 0 | MHz |
-| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | | | | 2.37 | 2.78 | 2.26 | 1.36 | 2.43 | 1.67 | MHz/V |
+| pushing, 1.08 to 1.32 V (stretch goal 10) | at most 25 | | | | 2.37 | 2.78 | 2.26 | 1.36 | 2.42 | 1.80 | MHz/V |
 | core alone, code 0, VTUNE 1.0 V (core_fmax) | at least 2.52 | | | | 2.642 | 2.692 | 2.737 | 2.602 | 2.658 | 2.709 | GHz |
 | core alone, 30 MHz above the band (project's own) | at least 2.55 | | | | | | | 2.602 | 2.658 | 2.709 | GHz |
 | core alone, tail fully on against the least current that starts, code 7, VTUNE 0.2 V (project's own) | at least 2 | | | | | | | 2.48 | | | |
 | smallest Vpp over bank codes and VTUNE | at least 0.68 | | | | 0.776 | 0.778 | 0.787 | 0.783 | 0.780 | 0.788 | V |
 | largest Vpp over bank codes and VTUNE | at most 0.92 | | | | 0.795 | 0.795 | 0.798 | 0.800 | 0.796 | 0.799 | V |
-| varactor gate mean against VREF, tuning (project's own) | at most 10 | | | | 7.25 | 4.19 | 6.68 | 6.62 | 4.50 | 7.21 | mV |
+| varactor gate mean against VREF, tuning (project's own) | at most 10 | | | | 7.25 | 4.19 | 6.68 | 6.67 | 4.51 | 7.20 | mV |
 | function, differential Vpp (osc) | 0.68 to 0.92 | | | | | | | 0.792 | 0.798 | 0.801 | V |
 | Vpp under mismatch, 16 samples at tt, mean ± 3 sigma | 0.68 to 0.92 | | | | | | | | 0.737 to 0.868 | | V |
 | supply current while running | at most 4 | | | | | | | | 0.97 | | mA |
@@ -183,26 +183,26 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 
 ## CPU time
 
-The whole of `.ci/run` in a clean clone of commit c99f29f, in a folder named Clean-Clone, with an empty HOME and CI=true, took 11,005 CPU-s of user time (183.4 CPU-min) and 98 s of system time under /usr/bin/time, and 28.5 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 12 s. The table gives the wall time of each run in that CI run, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores. The tuning, pushing and model benches start two or three ngspice runs of their own at once, so the machine carried up to about 13 runs on its 8 cores, and every run took longer than on an idle machine. For those benches the table gives the bench's wall time and, after it, the sum of its ngspice runs' wall times. The longest single run was the tuning bench at slow, 11.2 minutes (its two wake-ups took 674 and 653 s side by side).
+The whole of `.ci/run` in a clean clone of commit 77b9492, in a folder named Clean-Clone, with an empty HOME and CI=true, took 10,465 CPU-s of user time (174.4 CPU-min) and 110 s of system time under /usr/bin/time, and 27.6 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 13 s. Earlier clean-clone runs of the same circuit, with the tuning and pushing benches at 5 ps, took 183.4 and 194.7 CPU-min, and one at 6 ps 190.4, so run times vary by about 8 % between runs on this machine (the record of the transient settings). The table gives the wall time of each run in the run of 77b9492, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores. The tuning, pushing and model benches start two or three ngspice runs of their own at once, so the machine carried more runs than cores and every run took longer than on an idle machine. For those benches the table gives the bench's wall time and, after it, the sum of its ngspice runs' wall times. The longest single run was the tuning bench at fast, 8.2 minutes.
 
 | Bench | Simulated, step | slow | tt | fast |
 |---|---|---|---|---|
-| osc | 300 ns, 10 ps | 117 s | 108 s | 117 s |
-| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 138 s at most, 1,823 s in all | |
-| tuning, two wake-ups at once | 2 × 891 ns, 5 ps | 676 s (1,327 s) | 664 s (1,303 s) | 653 s (1,283 s) |
-| pushing, three wake-ups at once | 3 × 591 ns, 5 ps | 544 s (1,552 s) | 519 s (1,507 s) | 557 s (1,573 s) |
-| step, code 7, VTUNE 1.0 V | 700 ns, 10 ps | 323 s | 328 s | 289 s |
-| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 244 s | 305 s | 292 s |
-| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 146 s | 171 s | 164 s |
-| wakeup_pulse | 600 ns, 10 ps | 209 s | 237 s | 219 s |
-| model: block runs, fit and model runs beside the transistor reference | 895 ns and 2 × 275 ns reference, 10 ps | 462 s (716 s) | 468 s (732 s) | 450 s (709 s) |
-| model_fit: the tank's block runs and the fit alone | | 75 s | 79 s | 64 s |
-| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 9 s | 7 s | 6 s |
-| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 88 s |
-| seq: reset test and 15 cases around the model | | | 60 s | |
+| osc | 300 ns, 10 ps | 115 s | 122 s | 123 s |
+| osc, mismatch (16 samples at tt) | 16 × 300 ns, 10 ps | | 165 s at most, 1,997 s in all | |
+| tuning, two wake-ups at once | 2 × 891 ns, 7 ps | 444 s (877 s) | 460 s (897 s) | 491 s (933 s) |
+| pushing, three wake-ups at once | 3 × 591 ns, 7 ps | 409 s (1,187 s) | 420 s (1,200 s) | 419 s (1,167 s) |
+| step, code 7, VTUNE 1.0 V | 700 ns, 10 ps | 310 s | 324 s | 343 s |
+| wakeup, with vco_seq through d_cosim | 400 ns, 10 ps | 291 s | 356 s | 298 s |
+| wakeup_rise | 2.32 us, 2 us of it in power-down at 2 ns steps | 185 s | 193 s | 180 s |
+| wakeup_pulse | 600 ns, 10 ps | 194 s | 230 s | 233 s |
+| model: block runs, fit and model runs beside the transistor reference | 895 ns and 2 × 275 ns reference, 10 ps | 450 s | 458 s | 462 s |
+| model_fit: the tank's block runs and the fit alone | | 73 s | 70 s | 72 s |
+| eamp (.ac), pnoise (.noise and .ac), tune_ac (.ac) | | 7 s | 5 s | 5 s |
+| pd, with the routed sequencer as kit cells | 300 ns at 100 ps steps | | | 90 s |
+| seq: reset test and 15 cases around the model | | | 96 s | |
 | flow report (the flow itself is built before sign-off, in about 45 s) | | | 2 s | |
-| core (signoff/core.toml) | 120 ns, 5 ps | 33 s | 34 s | 33 s |
-| core_start (signoff/core.toml), seven bisection steps | 7 × 80 ns, 5 ps | 116 s | | |
-| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 128 s and 5 s |
+| core (signoff/core.toml) | 120 ns, 5 ps | 39 s | 36 s | 36 s |
+| core_start (signoff/core.toml), seven bisection steps | 7 × 80 ns, 5 ps | 128 s | | |
+| faults: pd, model wire load and logic (signoff/vco.toml); layout (signoff/core.toml) | | | | 133 s and 7 s |
 
-A running whole-macro transient on the extracted core costs about 0.44 to 0.49 CPU-s per simulated ns at 5 ps and 0.25 to 0.28 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 10 s. On a 2-core machine the same work would take about 95 minutes of wall time. There a tuning wake-up, about 415 CPU-s, shares two cores with the bench's other wake-up and one other run and takes about 10 minutes, against signoff's 30-minute limit for one run.
+A running whole-macro transient on the extracted core costs about 0.44 to 0.49 CPU-s per simulated ns at 5 ps and 0.25 to 0.28 at 10 ps on this machine with every core busy; the wakeup bench costs more per ns, because the sequencer's clock edges shorten the steps. DRC, LVS and extraction of the core take about 10 s. On a 2-core machine the same work would take about 90 minutes of wall time. There a tuning wake-up, about 440 s on a busy core here, shares two cores with the bench's other wake-up and one other run and takes about 11 minutes, against signoff's 30-minute limit for one run.

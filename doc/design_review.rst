@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 is met by the power-up rule of the PD pin and the sequencer's reset test. Rows F1 to F10 come from a review of the first circuit. Rows G1 to G8 come from a review of the built macro on its extracted core, and T1 to T5 from a reading of the planned feed lines, ripple regulator, deep power-down and quiet loop; both are in the second table.
+The plan was read against the specification before any circuit was drawn. Each finding below is a case that was worked through by hand and that failed. The table keeps the case, its severity, the fix carried into the circuit, and the bench or run that covers it. Rows C1 to C3 come from a second reading of the plan. C1 and C2 were run in the tuning and wake-up testbenches, failed as written in their first fix, and are met after a second. C3 is met by the power-up rule of the PD pin and the sequencer's reset test. Rows F1 to F10 come from a review of the first circuit. Rows G1 to G9 come from a review of the built macro on its extracted core, and T1 to T5 from a reading of the planned feed lines, ripple regulator, deep power-down and quiet loop; both are in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was read against the specification before any circuit was drawn. Each f
    * - C1
      - The varactor gates are biased through 4 Mohm, so their mean voltage settles in about 8 us. A run that steps VTUNE or starts from power-down judges a C–V curve shifted from the settled one, and a 1.6 us pushing run sees the gates drift by tens of millivolts.
      - high
-     - vco_varactor ties both gates to VREF through 4 um PMOS switches and 5 kohm in power-down and for about 180 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating, against the project's own 10 mV row: 16 mV at slow with the first bypass (1 um switches and 20 kohm, too slow to settle before release), at most 6.4 mV (fast) with the second, in the first circuit's CI run (schematic), and at most 7.2 mV (fast) in the CI run of the README's results (extracted). A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
+     - vco_varactor ties both gates to VREF through 4 um PMOS switches and 5 kohm in power-down and for about 180 ns after release, timed by an RC delay on PDB that a diode resets at once when PD rises again. The common-mode step at release and the shift as the swing builds up are absorbed while the switches are closed, so the gates' mean is at VREF when the 4 Mohm bias takes over. Each tuning point and each VTUNE value of the pushing bench is its own wake-up, and VTUNE is held within a run. The tuning bench prints the worst mean gate offset from VREF while oscillating, against the project's own 10 mV row: 16 mV at slow with the first bypass (1 um switches and 20 kohm, too slow to settle before release), at most 6.4 mV (fast) with the second, in the first circuit's CI run (schematic), and at most 9.4 mV (fast) in the CI run of the README's results (extracted). A VTUNE step in use still moves the gates, which then settle with the 8 us time constant.
      - tuning (varactor_bias_settled) and pushing at every corner
    * - C2
      - A 0.3 uA preset needs about 10 us to pull a 5 pF tail gate from VDD to its working level, so PD released 2 us after the supply rises finds the tail off.
@@ -141,7 +141,7 @@ The plan was read against the specification before any circuit was drawn. Each f
      - A model reference at VTUNE 0.2 and 1.0 V sits on the flat ends of the C–V curve. Where the tuning gain peaks, near VTUNE 0.45 V, a model whose step lies 40 mV off is 8 to 15 MHz out and still passes at every reference point.
      - medium
      - The model bench's transistor reference adds code 3 at VTUNE 0.45 V, and its fit's block runs use VTUNE 0.15, 0.3, 0.4, 0.5, 0.6, 0.8 and 1.05 V, none of the reference points. The reference is one wake-up at each corner with the code and VTUNE stepped while running, re-biased by each code change.
-     - model (model_frequency, model_wakeup) at every corner: 0.21 to 0.24 % and, as the worst of three wake-ups, 4.6 to 9.0 % in the CI run of the README's results
+     - model (model_frequency, model_wakeup) at every corner: 0.16 to 0.22 % and, as the worst of three wake-ups, 8.4 to 19.0 % in the CI run of the README's results
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ The plan was read against the specification before any circuit was drawn. Each f
      - high
      - Not yet mended. A closed-loop term and a quiet loop after READY are later work. The stretch phase-noise row stays printed as missed.
      - pnoise at every corner (stretch row, gates nothing)
+   * - G9
+     - The datasheet gave no CLK maximum, coil loss over temperature or PD edge for the RTL, and hid ss at 85 °C and 1.08 V, where the loop does not regulate.
+     - medium
+     - Stated as conditions of use.
+     - the datasheet
    * - T1
      - A series regulator in the tail's source leaves no headroom at slow.
      - high

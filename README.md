@@ -207,9 +207,9 @@ Both build a Python virtual environment in build/venv from the system's `/usr/bi
 
 ## CPU time
 
-The whole of `.ci/run` in a clean clone of commit 4036bc5, in a folder named Clean-Clone, with an empty HOME and CI=true, took 17,167 CPU-s of user time (286.1 CPU-min) and 111 s of system time under /usr/bin/time, and 44.9 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 20 s. This is over the sign-off's budget of 190 CPU-min (copper-tank architecture, section "After the specification: feed lines, supply ripple, deep power-down and a quiet loop"), and a 2-core machine would need about 143 minutes of wall time for it, beyond CI's 120-minute limit. The budget is not met and stays open in signoff/pending (ci:cpu_time). The clean-clone run of 77b9492, the circuit before the tail regulator with the tuning and pushing benches at 7 ps, took 174.4 CPU-min and 27.6 minutes on a machine of the same kind. The whole-macro benches that run at the same step in both took 1.35 to 2.0 times as long in the run of 4036bc5. The cause of the rise has not been measured.
+The whole of `.ci/run` in a clean clone of commit 4036bc5, in a folder named Clean-Clone, with an empty HOME and CI=true, took 17,167 CPU-s of user time (286.1 CPU-min) and 111 s of system time under /usr/bin/time, and 44.9 minutes of wall time on 8 cores, with no other simulation on the machine. That includes building the sequencer through the flow and compiling the model. pytest took 20 s. This is over the sign-off's budget of 190 CPU-min (copper-tank architecture, section "After the specification: feed lines, supply ripple, deep power-down and a quiet loop"), and a 2-core machine would need about 143 minutes of wall time for it, beyond CI's 120-minute limit. The budget is not met and stays open in signoff/pending (ci:cpu_time). The clean-clone run of 77b9492, the circuit before the tail regulator with the tuning and pushing benches at 7 ps, took 174.4 CPU-min and 27.6 minutes on a machine of the same kind. The whole-macro benches that run at the same step in both took 1.35 to 2.0 times as long in the run of 4036bc5. The cause of the rise has not been measured. A second clean-clone run, of commit e58d86d (documents only since 4036bc5), read every figure of the sign-off the same and took 19,481 CPU-s of user time (324.7 CPU-min) and 49.3 minutes, and its model bench took 14.0 minutes at slow, over the limit of 12 minutes for one run.
 
-The table gives the wall time of each run in the run of 4036bc5, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores. The tuning, pushing and model benches start two or three ngspice runs of their own at once, so the machine carried more runs than cores and every run took longer than on an idle machine. For tuning and pushing the table gives the bench's wall time and, after it, the sum of its ngspice runs' wall times. The longest single run was the model bench at tt, 11.9 minutes, against the limit of 12, and the longest ngspice run a tuning wake-up at fast, 9.5 minutes.
+The table gives the wall time of each run in the run of 4036bc5, read from the times of its files. signoff runs one ngspice thread per run and as many runs at once as there are cores. The tuning, pushing and model benches start two or three ngspice runs of their own at once, so the machine carried more runs than cores and every run took longer than on an idle machine. For tuning and pushing the table gives the bench's wall time and, after it, the sum of its ngspice runs' wall times. The longest single run was the model bench at tt, 11.9 minutes, just within the limit of 12, and the longest ngspice run a tuning wake-up at fast, 9.5 minutes.
 
 | Bench | Simulated, step | slow | tt | fast |
 |---|---|---|---|---|

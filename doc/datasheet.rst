@@ -118,7 +118,7 @@ Operating conditions
      -
      - fF
 
-The process corners are tt (1.20 V, 27 °C), slow (ss with the worst-case passives, 1.08 V, −40 °C) and fast (ff with the best-case passives, 1.32 V, 85 °C). Outside sign-off every block was also run at the crossings of these corners (ss with best-case passives, ff with worst-case passives, ss at 85 °C and 1.08 V, ff at −40 °C and 1.32 V), as the crossings record describes.
+The process corners are tt (1.20 V, 27 °C), slow (ss with the worst-case passives, 1.08 V, −40 °C) and fast (ff with the best-case passives, 1.32 V, 85 °C). Outside sign-off every block was also run at the crossings of these corners (ss with best-case passives, ff with worst-case passives, ss at 85 °C and 1.08 V, ff at −40 °C and 1.32 V), as the crossings record describes, at commits e0fa3e1 and 1039c77, before the coil's feed lines and the tail regulator.
 
 Functional description
 ----------------------
@@ -145,7 +145,7 @@ The bank code may change while the macro runs. Each edge on B0 to B2 closes the 
 Electrical characteristics
 --------------------------
 
-Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier, bias and tail regulator from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit 4036bc5, the circuit with the tail regulator (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst, which was made before the coil's feed lines, the wider NMOS pair, the trimmed fixed capacitor and the tail regulator and was not run again. The four sideband rows miss the project's own limits of −60 dBc (FM, 100 MHz) and −50 dBc (the other three), as the section on supply ripple tells.
+Min and max are the extremes over the three corners, and typ is tt, unless the conditions say otherwise. The source column says whether a figure comes from the extracted layout of the core (with the detector, error amplifier, bias and tail regulator from their schematics), from a schematic, or from the Verilog-A model, and names its run. CI is the clean-clone CI run of commit 4036bc5, the circuit with the tail regulator (`make test`, that is `signoff run` on signoff/vco.toml and signoff/core.toml). Char. is `make characterise` at commit 83c48a6, recorded in doc/characterisation.rst, which was made before the coil's feed lines, the wider NMOS pair, the trimmed fixed capacitor and the tail regulator and was not run again. The four sideband rows miss the project's own limits, as the section on supply ripple tells.
 
 .. list-table::
    :header-rows: 1
@@ -433,7 +433,7 @@ The power-down current into VDD is 1.82 uA at fast (ff, 1.32 V, 85 °C) in the C
 Supply ripple
 -------------
 
-The tail regulator vco_treg makes the tail a mirror of a quarter-size replica of the power switch and the tail. A PMOS cascode holds the replica's drain at VT, so the replica sees the tail's V_SD and the tail gate follows VDD with the gain 1 + g_ds/g_m that holds the tail current. The error amplifier sets the replica's current through a 23/2 um PMOS on VEA. The regulator draws 0.255 to 0.322 mA of the supply current (treg_ac, CI).
+The tail regulator's replica gives the tail gate the gain 1 + g_ds/g_m from VDD that holds the tail current, because a PMOS cascode holds the replica's drain at VT and so gives it the tail's V_SD.
 
 With 25 mVpp of ripple on the supply, the output still carries the sidebands given in the table above, −33 to −54 dBc. They miss the project's own limits (FM at most −60 dBc at 100 MHz and −50 dBc at 20 MHz, spectral at most −50 dBc at both) at every corner. The rejection of the ripple at the tail gate is 9.3 to 18.0 dB in treg_ac, against the project's own 30 dB at 20 MHz and 25 dB at 100 MHz. All six rows stand open after three recorded attempts (the note on the supply-ripple attempts). A system that needs lower sidebands must keep ripple at these frequencies off the macro's supply.
 

@@ -7,4 +7,4 @@ vco_varactor now closes the bypass for about 45 ns (at tt) after any change of B
 
 First attempt: the bench stepped the code and flipped VTUNE between 0.2 and 1.0 V at every step, so that two wake-ups covered all 16 points. At tt (`signoff sim signoff/vco.toml tuning --corner tt`, schematic) the gates' mean was up to 21.6 mV from VREF. A scratch run with the internal nodes saved showed the detectors and the bypass working, but VTUNE, driven through the bench's 10 kohm into about 1.6 pF of varactor and decoupling, was still 40 mV from its end when the bypass opened after a falling step, and the rest of its travel coupled into the gates.
 
-Second attempt: VTUNE stays at one end for the whole run and only the code steps, once every 90 ns, which keeps the two wake-ups. In the CI run of the README's results (extracted core) the worst gate offset was 9.60 mV at slow, 5.21 mV at tt and 7.78 mV at fast, against the project's 10 mV row, and a tuning bench costs 2 × 891 ns a corner. The same bench on the schematic gave 10.69 mV at slow, so the margin at slow is thin, and the first window at slow begins 4 ns before the bypass releases.
+Second attempt: VTUNE stays at one end for the whole run and only the code steps, once every 90 ns, which keeps the two wake-ups. In the clean-clone CI run of d6dee40 (extracted core), made before the coil's feed lines and the tail regulator, the worst gate offset was 9.60 mV at slow, 5.21 mV at tt and 7.78 mV at fast, against the project's 10 mV row, and a tuning bench costs 2 × 891 ns a corner. The same bench on the schematic gave 10.69 mV at slow, so the margin at slow is thin, and the first window at slow begins 4 ns before the bypass releases.

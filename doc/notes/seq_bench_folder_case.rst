@@ -7,6 +7,6 @@ The hang was reproduced with the bench of commit 036c89d in a clone at /tmp/HRun
 
 The bench now links the compiled sequencer into its run folder as vco_seq.vvp and names only that link in the d_cosim line, and the deck is refused if the name holds a path or a capital. Before the first case the file must be readable and must start as a compiled Icarus design. ngspice runs under `stdbuf -oL -eL` with its output read as it is printed, and the first line that tells of a file that could not be opened, or of co-simulator port counts that differ from the instance's, ends the run and voids the case, so the bench exits with an error. The run is stopped by what ngspice prints, not by a time limit, and a co-simulator without ports is caught at set-up, before the step at which the shim can deadlock.
 
-With the change copied into the same clone, `signoff sim signoff/vco.toml seq --corner tt` there, with an empty HOME, gave failures = 0 and reset_unknowns = 0, amplitude settling from 38.56 to 232.6 ns and beyond_misses = 2, as in the CI run of the README's results. A copy at /var/tmp/HRuns-Fault/Clean-Clone with tests/faults/seq_ready_reset.patch applied and the sequencer rebuilt gave reset_unknowns = 90 and failures = 26 in 38 s, and no case hung. A case deck that names a file which does not exist was stopped at Icarus's "Unable to open input file" line in five runs out of five, and, with that line left unmatched, at the port-count warning in five out of five.
+With the change copied into the same clone, `signoff sim signoff/vco.toml seq --corner tt` there, with an empty HOME, gave failures = 0 and reset_unknowns = 0, amplitude settling from 38.56 to 232.6 ns and beyond_misses = 2, as in the clean-clone CI run of ab92c97. A copy at /var/tmp/HRuns-Fault/Clean-Clone with tests/faults/seq_ready_reset.patch applied and the sequencer rebuilt gave reset_unknowns = 90 and failures = 26 in 38 s, and no case hung. A case deck that names a file which does not exist was stopped at Icarus's "Unable to open input file" line in five runs out of five, and, with that line left unmatched, at the port-count warning in five out of five.
 
 The wakeup decks name $ROOT/build/rtl/vco_seq.vvp, which signoff replaces by a link in the run folder under a lower-case name, so they are not affected.

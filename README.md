@@ -110,7 +110,7 @@ vco_seq gates CLK with a latch and an AND while PD is high, synchronises PD's re
 | routing DRC and antenna violations | 0 | same |
 | power-down current of the routed netlist as kit cells, ff, 1.32 V, 85 C, CLK running | 0.32 uA | a one-off `ngspice` run of the routed netlist at commit 4ed7b39, whose sequencer is unchanged since |
 
-The sequencer's own bench (ctank.seq_bench) runs vco_seq in Icarus through d_cosim beside the Verilog-A model in ngspice, over ten seeded cases whose loop speed spreads the amplitude settling from 44 to 275 ns, wider than the corners' 90 to 121 ns on the transistors. The model runs at its default parameters, the fit at tt of the circuit before the tail regulator. It releases PD at random clock phases and within 0.3 ns of a clock edge, sends PD pulses shorter than a clock cycle while READY is high and while the count runs, and stops CLK for 100 to 300 ns during the count. No check failed. Five further cases with a loop 3.3 times slower than typical, which settle in 346 to 381 ns, are run and listed but not judged: in four of them READY rose before the amplitude had settled (five misses in all), and the fifth passed only because its clock stop held READY back. N covers amplitude settling up to about 300 ns after release and no more. The bench links the compiled sequencer into its run folder under a lower-case name, because ngspice lowers the case of the d_cosim line, and a line of output that tells of a file not opened voids the case (the note on the sequencer's bench in a folder with capitals). The reset test in Icarus starts every register and the clock-gate latch of vco_seq in seeded random states (0, 1 or unknown) for eight seeds, with PD high as the power-up rule requires, and found no unknown or wrong output. The RTL resets on a rising edge of PD, from 0 or unknown, so the reset test and the wakeup bench give PD that edge. A PD that is high from time zero with no such edge leaves every flip-flop and READY unknown, also after PD falls.
+The sequencer's own bench (ctank.seq_bench) runs vco_seq in Icarus through d_cosim beside the Verilog-A model in ngspice, over ten seeded cases whose loop speed spreads the amplitude settling from 44 to 275 ns, wider than the corners' 90 to 121 ns on the transistors. The model runs at its default parameters, the fit at tt of the circuit before the tail regulator. It releases PD at random clock phases and within 0.3 ns of a clock edge, sends PD pulses shorter than a clock cycle while READY is high and while the count runs, and stops CLK for 100 to 300 ns during the count. No check failed. Five further cases with a loop 3.3 times slower than typical, which settle in 346 to 381 ns, are run and listed but not judged: in four of them READY rose before the amplitude had settled (five misses in all), and the fifth passed only because its clock stop held READY back. N covers amplitude settling up to about 300 ns after release and no more. The bench links the compiled sequencer into its run folder under a lower-case name, because ngspice lowers the case of the d_cosim line, and a line of output that tells of a file not opened voids the case (the note on the sequencer's bench in a folder with capitals). The reset test in Icarus starts every register and the clock-gate latch of vco_seq in seeded random states (0, 1 or unknown) for eight seeds, with PD high as the power-up rule requires, and found no unknown or wrong output. The RTL resets on a rising edge of PD, from 0 or unknown, so the reset test and the wakeup bench give PD that edge, as the datasheet requires of any testbench.
 
 ## Model
 
